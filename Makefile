@@ -1,0 +1,40 @@
+# Lomtrim build and test
+SHELL := /bin/bash
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CELLS := bias sense_slice ladder vref_mux phase_gen shift_stage ctrl_buf
+NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
+
+.PHONY: all netlists cosim test read clean
+
+all: netlists cosim
+
+# LEAF CELLS
+# xschem is run one cell at a time, since runs started together can exit with no netlist.
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(CURDIR)/build/xschem -N $*.spice $<
+	@test -s $@
+
+# CONTROLLER
+cosim:
+	$(MAKE) -C rtl
+
+clean:
+	rm -rf build
+
+# SIGN-OFF
+# signoff runs every bench at its corners; only SIGNOFF PASS is signed off.
+test: all
+	signoff run signoff/lomtrim.toml
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# MAIN JOB
+# One power-up read of the test pattern at typical.
+read: all
+	signoff sim signoff/lomtrim.toml read --corner tt

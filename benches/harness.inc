@@ -1,0 +1,41 @@
+* Whole-circuit harness: supplies with ripple, clock, power-good, bias sink and the reader.
+* The including deck sets the fuses (fuse0..fuse7 to vssa), the expected word e0..e7 and tstop.
+.include ../spice/lomtrim.spice
+.param tclk=20n tedge=100p tpg=35.3n tpg_off=1 clk_pulses=1e6
+.param ripple_mvpp=0 ripple_phase=0 tstep=0.5n
+
+* SUPPLIES
+* Ripple sits on vdda and vssa in antiphase, each with ripple_mvpp peak to peak.
+vsup_a vdda_src 0 sin({vdd} {ripple_mvpp*0.5e-3} 100meg 0 0 {ripple_phase})
+rsup_a vdda_src vdda 0.5
+vsup_g vssa_src 0 sin(0 {-ripple_mvpp*0.5e-3} 100meg 0 0 {ripple_phase})
+rsup_g vssa_src vssa 0.5
+vsup_d vddd 0 {vdd}
+
+* CLOCK AND POWER-GOOD
+vclk clk_src 0 pulse(0 {vdd} {tclk/2} {tedge} {tedge} {tclk/2-tedge} {tclk} {clk_pulses})
+rclk clk_src clk 50
+vpg pg_src 0 pwl(0 0 {tpg} 0 {tpg+tedge} {vdd} {tpg_off} {vdd} {tpg_off+tedge} 0)
+rpg pg_src pg 1k
+
+* BIAS GENERATOR (outside the IP)
+* The chip's 10 uA sink, a mirror that keeps running while pg is low. Its reference
+* current comes from the logic supply, so vdda carries only the reader's own current.
+iref vddd nref 10u
+xref_diode nref nref vssa vssa sg13_lv_nmos w=4u l=8u ng=1 m=1
+xref_sink ibias nref vssa vssa sg13_lv_nmos w=4u l=8u ng=1 m=1
+
+* READER
+xdut vdda vssa vddd 0 clk pg ibias fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 fuse6 fuse7
++ sout sen valid cal_fail lomtrim
+
+* PINS
+* Trim bank input and wiring on each output.
+csout sout 0 10f
+csen sen 0 10f
+cvalid valid 0 10f
+ccal cal_fail 0 10f
+
+.tran {tstep} {tstop}
+.csparam tclk={tclk} tedge={tedge} vhalf={vdd/2} tstop={tstop}
+.csparam e0={e0} e1={e1} e2={e2} e3={e3} e4={e4} e5={e5} e6={e6} e7={e7}

@@ -1,0 +1,185 @@
+Reference path: ladder taps, vref settling and ladder current
+
+* SUPPLIES
+* The slice loads have their own supply, so i(vdda) is the ladder and mux alone.
+vdda vdda 0 {vdd}
+vslice vslice 0 {vdd}
+
+* DEVICES UNDER TEST
+xladder vdda 0 en_b t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 tov ladder
+xmux vdda 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 tov
++ code0 code1 code2 code3 code0_b code1_b code2_b code3_b over over_b vref vref_mux
+
+* HEADER ENABLE
+ven en_src 0 0
+ren en_src en_b 1.5k
+
+* CODE AND OVERRANGE DRIVE
+* One code every 80 ns from 100 ns: 15 0 7 8 1 14 2 13 3 12 4 11 5 10 6 9 tov 0 tov 15 8 0 8 7
+vcode0 code0_src 0 pwl(0 0 100n 0 100.1n {vdd} 180n {vdd} 180.1n 0 260n 0 260.1n {vdd} 340n
++ {vdd} 340.1n 0 420n 0 420.1n {vdd} 500n {vdd} 500.1n 0 660n 0 660.1n {vdd} 820n {vdd} 820.1n 0
++ 980n 0 980.1n {vdd} 1140n {vdd} 1140.1n 0 1300n 0 1300.1n {vdd} 1460n {vdd} 1460.1n 0 1620n 0
++ 1620.1n {vdd} 1700n {vdd} 1700.1n 0 1940n 0 1940.1n {vdd})
+vcode0_b code0_b_src 0 pwl(0 {vdd} 100n {vdd} 100.1n 0 180n 0 180.1n {vdd} 260n {vdd} 260.1n 0
++ 340n 0 340.1n {vdd} 420n {vdd} 420.1n 0 500n 0 500.1n {vdd} 660n {vdd} 660.1n 0 820n 0 820.1n
++ {vdd} 980n {vdd} 980.1n 0 1140n 0 1140.1n {vdd} 1300n {vdd} 1300.1n 0 1460n 0 1460.1n {vdd}
++ 1620n {vdd} 1620.1n 0 1700n 0 1700.1n {vdd} 1940n {vdd} 1940.1n 0)
+vcode1 code1_src 0 pwl(0 0 100n 0 100.1n {vdd} 180n {vdd} 180.1n 0 260n 0 260.1n {vdd} 340n
++ {vdd} 340.1n 0 500n 0 500.1n {vdd} 660n {vdd} 660.1n 0 740n 0 740.1n {vdd} 820n {vdd} 820.1n 0
++ 980n 0 980.1n {vdd} 1060n {vdd} 1060.1n 0 1140n 0 1140.1n {vdd} 1300n {vdd} 1300.1n 0 1620n 0
++ 1620.1n {vdd} 1700n {vdd} 1700.1n 0 1940n 0 1940.1n {vdd})
+vcode1_b code1_b_src 0 pwl(0 {vdd} 100n {vdd} 100.1n 0 180n 0 180.1n {vdd} 260n {vdd} 260.1n 0
++ 340n 0 340.1n {vdd} 500n {vdd} 500.1n 0 660n 0 660.1n {vdd} 740n {vdd} 740.1n 0 820n 0 820.1n
++ {vdd} 980n {vdd} 980.1n 0 1060n 0 1060.1n {vdd} 1140n {vdd} 1140.1n 0 1300n 0 1300.1n {vdd}
++ 1620n {vdd} 1620.1n 0 1700n 0 1700.1n {vdd} 1940n {vdd} 1940.1n 0)
+vcode2 code2_src 0 pwl(0 0 100n 0 100.1n {vdd} 180n {vdd} 180.1n 0 260n 0 260.1n {vdd} 340n
++ {vdd} 340.1n 0 500n 0 500.1n {vdd} 580n {vdd} 580.1n 0 660n 0 660.1n {vdd} 740n {vdd} 740.1n 0
++ 820n 0 820.1n {vdd} 980n {vdd} 980.1n 0 1060n 0 1060.1n {vdd} 1140n {vdd} 1140.1n 0 1220n 0
++ 1220.1n {vdd} 1300n {vdd} 1300.1n 0 1620n 0 1620.1n {vdd} 1700n {vdd} 1700.1n 0 1940n 0 1940.1n
++ {vdd})
+vcode2_b code2_b_src 0 pwl(0 {vdd} 100n {vdd} 100.1n 0 180n 0 180.1n {vdd} 260n {vdd} 260.1n 0
++ 340n 0 340.1n {vdd} 500n {vdd} 500.1n 0 580n 0 580.1n {vdd} 660n {vdd} 660.1n 0 740n 0 740.1n
++ {vdd} 820n {vdd} 820.1n 0 980n 0 980.1n {vdd} 1060n {vdd} 1060.1n 0 1140n 0 1140.1n {vdd} 1220n
++ {vdd} 1220.1n 0 1300n 0 1300.1n {vdd} 1620n {vdd} 1620.1n 0 1700n 0 1700.1n {vdd} 1940n {vdd}
++ 1940.1n 0)
+vcode3 code3_src 0 pwl(0 0 100n 0 100.1n {vdd} 180n {vdd} 180.1n 0 340n 0 340.1n {vdd} 420n
++ {vdd} 420.1n 0 500n 0 500.1n {vdd} 580n {vdd} 580.1n 0 660n 0 660.1n {vdd} 740n {vdd} 740.1n 0
++ 820n 0 820.1n {vdd} 900n {vdd} 900.1n 0 980n 0 980.1n {vdd} 1060n {vdd} 1060.1n 0 1140n 0
++ 1140.1n {vdd} 1220n {vdd} 1220.1n 0 1300n 0 1300.1n {vdd} 1460n {vdd} 1460.1n 0 1620n 0 1620.1n
++ {vdd} 1780n {vdd} 1780.1n 0 1860n 0 1860.1n {vdd} 1940n {vdd} 1940.1n 0)
+vcode3_b code3_b_src 0 pwl(0 {vdd} 100n {vdd} 100.1n 0 180n 0 180.1n {vdd} 340n {vdd} 340.1n 0
++ 420n 0 420.1n {vdd} 500n {vdd} 500.1n 0 580n 0 580.1n {vdd} 660n {vdd} 660.1n 0 740n 0 740.1n
++ {vdd} 820n {vdd} 820.1n 0 900n 0 900.1n {vdd} 980n {vdd} 980.1n 0 1060n 0 1060.1n {vdd} 1140n
++ {vdd} 1140.1n 0 1220n 0 1220.1n {vdd} 1300n {vdd} 1300.1n 0 1460n 0 1460.1n {vdd} 1620n {vdd}
++ 1620.1n 0 1780n 0 1780.1n {vdd} 1860n {vdd} 1860.1n 0 1940n 0 1940.1n {vdd})
+vover over_src 0 pwl(0 0 1380n 0 1380.1n {vdd} 1460n {vdd} 1460.1n 0 1540n 0 1540.1n {vdd} 1620n
++ {vdd} 1620.1n 0)
+vover_b over_b_src 0 pwl(0 {vdd} 1380n {vdd} 1380.1n 0 1460n 0 1460.1n {vdd} 1540n {vdd} 1540.1n
++ 0 1620n 0 1620.1n {vdd})
+
+rcode0 code0_src code0 1.5k
+rcode0_b code0_b_src code0_b 1.5k
+rcode1 code1_src code1 1.5k
+rcode1_b code1_b_src code1_b 1.5k
+rcode2 code2_src code2 1.5k
+rcode2_b code2_b_src code2_b 1.5k
+rcode3 code3_src code3 1.5k
+rcode3_b code3_b_src code3_b 1.5k
+rover over_src over 1.5k
+rover_b over_b_src over_b 1.5k
+
+* SLICE TIMING
+* rst is high from 10 ns before to 10 ns after each code change, sample from 20 to 40 ns after it.
+vrst rst_src 0 pulse({vdd} 0 110n 100p 100p 59.9n 80n)
+vsample sample_src 0 pulse(0 {vdd} 120n 100p 100p 19.9n 80n)
+vsample_b sample_b_src 0 pulse({vdd} 0 120n 100p 100p 19.9n 80n)
+rrst rst_src rst 1.5k
+rsample sample_src sample 1.5k
+rsample_b sample_b_src sample_b 1.5k
+
+* TEN SLICE LOADS
+* Sampling gate onto latch node n2, its reset to vssa and 20 fF of latch load.
+.subckt slice_load vslice vref sample sample_b rst
+xn vref sample n2 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
+xp vref sample_b n2 vslice sg13_lv_pmos w=2u l=2u ng=1 m=1
+xr n2 rst 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xc n2 0 cparasitic c=20f
+.ends slice_load
+xload0 vslice vref sample sample_b rst slice_load
+xload1 vslice vref sample sample_b rst slice_load
+xload2 vslice vref sample sample_b rst slice_load
+xload3 vslice vref sample sample_b rst slice_load
+xload4 vslice vref sample sample_b rst slice_load
+xload5 vslice vref sample sample_b rst slice_load
+xload6 vslice vref sample sample_b rst slice_load
+xload7 vslice vref sample sample_b rst slice_load
+xload8 vslice vref sample sample_b rst slice_load
+xload9 vslice vref sample sample_b rst slice_load
+
+.control
+* DC TAPS
+* The mux carries no DC current, so these are the levels that vref settles to.
+op
+let vsup = v(vdda)
+let i_ladder_ua = -i(vdda) * 1e6
+let taps = vector(17)
+let taps[0] = v(t0)
+let taps[1] = v(t1)
+let taps[2] = v(t2)
+let taps[3] = v(t3)
+let taps[4] = v(t4)
+let taps[5] = v(t5)
+let taps[6] = v(t6)
+let taps[7] = v(t7)
+let taps[8] = v(t8)
+let taps[9] = v(t9)
+let taps[10] = v(t10)
+let taps[11] = v(t11)
+let taps[12] = v(t12)
+let taps[13] = v(t13)
+let taps[14] = v(t14)
+let taps[15] = v(t15)
+let taps[16] = v(tov)
+let ideal = (vector(17) + 0.5) / 32 * vsup
+let ideal[16] = 24 / 32 * vsup
+let tap_error_mv = vecmax(abs(taps - ideal)) * 1e3
+compose codes values 15 0 7 8 1 14 2 13 3 12 4 11 5 10 6 9 16 0 16 15 8 0 8 7
+
+* POWER-DOWN
+alter ven dc = $&vsup
+op
+let i_off_na = -i(vdda) * 1e9
+alter ven dc = 0
+
+* CODE SEQUENCE
+* Code 16 stands for tov. vref is read on a 0.5 ns grid, at the end of the sample window
+* (40 ns after the code change) and just before the next change (75 ns).
+save vref
+tran 0.5n 2020n
+linearize v(vref)
+let steps = length(op1.codes)
+let sampled = vector(steps)
+let settle = vector(steps)
+let wrong = vector(steps)
+let n = 0
+while n < steps
+  let k = op1.codes[n]
+  let t_change = 100n + n * 80n
+  let i_sample = floor((t_change + 40n) / 0.5n + 0.5)
+  let i_end = floor((t_change + 75n) / 0.5n + 0.5)
+  let sampled[n] = v(vref)[i_sample]
+  let settle[n] = abs(sampled[n] - op1.taps[k])
+  let wrong[n] = abs(v(vref)[i_end] - op1.taps[k]) gt op1.vsup / 64
+  let n = n + 1
+end
+
+* HISTORY
+* The same code reached from different codes must sample the same vref, since the search
+* and the read meet each code from different directions.
+let pairs = vector(steps * steps) * 0
+let a = 0
+while a < steps
+  let b = 0
+  while b < steps
+    let ix = a * steps + b
+    let pairs[ix] = abs(sampled[a] - sampled[b]) * (op1.codes[a] eq op1.codes[b])
+    let b = b + 1
+  end
+  let a = a + 1
+end
+
+let settle_error_mv = vecmax(settle) * 1e3
+let settle_spread_mv = vecmax(pairs) * 1e3
+let decode_errors = mean(wrong) * steps
+let tap_error_mv = op1.tap_error_mv
+let i_ladder_ua = op1.i_ladder_ua
+let i_off_na = op2.i_off_na
+print tap_error_mv
+print settle_error_mv
+print settle_spread_mv
+print decode_errors
+print i_ladder_ua
+print i_off_na
+.endc
+
+.end

@@ -1,0 +1,6 @@
+Lomtrim power-up read of the test pattern
+.include pattern.inc
+.include harness.inc
+.param tstop=1.32u
+.include word.inc
+.end

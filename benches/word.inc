@@ -1,0 +1,117 @@
+* Calibration codes, sense window and the serial word of one power-up read.
+.control
+save v(pg) v(sen) v(sout) v(valid) v(cal_fail) i(vsup_a)
+save v(xdut.sample) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.q_ri) v(xdut.q_rb)
+save v(xdut.xcore.vref) v(fuse0) v(fuse1) v(fuse2) v(fuse3) v(fuse4) v(fuse5) v(fuse6) v(fuse7) v(vssa)
+run
+
+* CALIBRATION CODES
+* Decisions end on the falling edges of sample: 4 on ri, 4 on rb, overrange, read.
+meas tran t_pg when v(pg)=$&vhalf rise=1
+let decision = 1
+let codes = vector(11)
+let qs = vector(11)
+let stamps = vector(11)
+while decision le 10
+  meas tran t_sample when v(xdut.sample)=$&vhalf fall=$&decision
+  let t_code = t_sample - 1n
+  meas tran b0 find v(xdut.code0) at=$&t_code
+  meas tran b1 find v(xdut.code1) at=$&t_code
+  meas tran b2 find v(xdut.code2) at=$&t_code
+  meas tran b3 find v(xdut.code3) at=$&t_code
+  let codes[decision] = (b0 gt vhalf) + 2*(b1 gt vhalf) + 4*(b2 gt vhalf) + 8*(b3 gt vhalf)
+  let stamps[decision] = t_sample
+  let t_q = t_sample + 1.5*tclk - 1n
+  if decision le 4
+    meas tran qlevel find v(xdut.q_ri) at=$&t_q
+  else
+    meas tran qlevel find v(xdut.q_rb) at=$&t_q
+  end
+  let qs[decision] = qlevel gt vhalf
+  let decision = decision + 1
+end
+let c_ri = codes[4] - (codes[4] % 2) + qs[4]
+let c_rb = codes[8] - (codes[8] % 2) + qs[8]
+let vref_code = codes[10]
+
+* SENSE WINDOW
+* Distance of each data fuse node from vref 0.2 ns before the read sample closes, on the right side.
+let t_read = stamps[10] - 0.2n
+meas tran vref_read find v(xdut.xcore.vref) at=$&t_read
+let expected = vector(10)
+let expected[0] = e0
+let expected[1] = e1
+let expected[2] = e2
+let expected[3] = e3
+let expected[4] = e4
+let expected[5] = e5
+let expected[6] = e6
+let expected[7] = e7
+let expected[8] = 0
+let expected[9] = 1
+meas tran f0 find v(fuse0) at=$&t_read
+meas tran f1 find v(fuse1) at=$&t_read
+meas tran f2 find v(fuse2) at=$&t_read
+meas tran f3 find v(fuse3) at=$&t_read
+meas tran f4 find v(fuse4) at=$&t_read
+meas tran f5 find v(fuse5) at=$&t_read
+meas tran f6 find v(fuse6) at=$&t_read
+meas tran f7 find v(fuse7) at=$&t_read
+let nodes = vector(8)
+let nodes[0] = f0
+let nodes[1] = f1
+let nodes[2] = f2
+let nodes[3] = f3
+let nodes[4] = f4
+let nodes[5] = f5
+let nodes[6] = f6
+let nodes[7] = f7
+let window = 1
+let k = 0
+while k lt 8
+  let margin = (2*expected[k] - 1)*(nodes[k] - vref_read)
+  if margin lt window
+    let window = margin
+  end
+  let k = k + 1
+end
+let window_mv = 1e3*window
+print c_ri c_rb vref_code window_mv
+
+* WORD
+* Decoded as the trim bank does: sout at each rising clk edge while sen is high.
+* No figure is printed unless exactly ten bits arrive and valid rises.
+if tstop gt 1.2u
+  meas tran t_valid when v(valid)=$&vhalf rise=1
+  let edges = 0
+  let errors = 0
+  let word = 0
+  let t_edge = tclk/2 + tedge/2
+  while t_edge lt tstop
+    meas tran sen_level find v(sen) at=$&t_edge
+    if sen_level gt vhalf
+      meas tran bit find v(sout) at=$&t_edge
+      if edges lt 10
+        if (bit gt vhalf) ne expected[edges]
+          let errors = errors + 1
+        end
+        let word = word + (bit gt vhalf)*(2^edges)
+      end
+      let edges = edges + 1
+    end
+    let t_edge = t_edge + tclk
+  end
+  let t_end = tstop - 1n
+  meas tran cal_level find v(cal_fail) at=$&t_end
+  let cal_failed = cal_level gt vhalf
+  let sen_edges = edges
+  print sen_edges cal_failed
+  if edges eq 10
+    let bit_errors = errors
+    let t_valid_ns = 1e9*(t_valid - t_pg)
+    meas tran i_avg avg i(vsup_a) from=$&t_pg to=$&t_valid
+    let i_mean_ua = -1e6*i_avg
+    print word bit_errors t_valid_ns i_mean_ua
+  end
+end
+.endc

@@ -1,0 +1,66 @@
+Design failures
+===============
+
+Each failure met while building the reader, with its cause and the fix. The runs named are
+schematic simulations with signoff sim at the corner given.
+
+Sense path
+----------
+
+- **Bias unit too narrow.** A 2u/2u diode unit needed 0.85 V of source-gate voltage at the slow
+  corner and left 0.23 V on pbias for the enable switch and the sink. Cause: too little W/L for
+  10 uA. Fix: 4u/2u, which leaves 0.35 V, with pbias still settled before the first decision while
+  21 units hang on it.
+- **Sampling gates injected too much charge.** With 0.5u/0.5u gates, opening them pulled n1 down
+  by about 80 mV, and the fuse side (200 ohm) and the vref side (10 kohm) absorb that charge
+  unequally, so the latch showed -7.2 mV of systematic offset at tt and -11.9 mV at fast. Fix:
+  0.3u/0.5u gates, -2.75 mV at tt and -4.75 mV at fast.
+- **Bench sink mirror too short.** A 1 um long sink let the weak current range from 18.5 to 23 uA
+  as the ibias pin moved from 0.29 to 0.59 V across corners. Fix: 8 um long sink devices in every
+  bench (19.0 to 20.4 uA).
+
+Reference path
+--------------
+
+- **vref does not settle to 2 mV in 40 ns.** The ten sampling gates inject charge and the ten latch
+  nodes, reset to vssa, take charge from the bus when sample rises. Both recover through the tap's
+  own ladder resistance (up to 16.5 kohm at slow), so the sampled vref sits 31 to 47 mV low with
+  the drawn slices, and 108 to 136 mV low on the overrange tap. The error depends on the code and
+  not on the previous code (1.2 to 1.4 mV of history), so calibration absorbs it and the window
+  bench shows the margin that is left. Not fixed. A lower-impedance ladder or a reference buffer
+  would remove it at a cost in current.
+- **First mux too slow.** 1 um long gates with a PMOS twice the NMOS gave 66 mV of settling error
+  and 3 mV of history. Cause: capacitance that adds no conductance at the low taps. Fix: 0.5 um
+  gates, NMOS 4u and PMOS 2u.
+
+Shift chain
+-----------
+
+- **Non-overlap of 3.7 ns at tt.** The delay pairs of the phase generator used 1 um long devices
+  into MIM loads, which would have left about half of each clk half-period at the slow corner.
+  Fix: minimum-length devices into the same loads, 1.4 ns at tt, 2.0 ns at slow and 1.06 ns at fast.
+
+Controller and co-simulation
+----------------------------
+
+- **pg low from time zero never reset the co-simulated controller.** The Icarus interface writes 0
+  to every input before any Verilog process runs, so a pg held low from the start is no edge, and
+  rst and clr stayed low until the first clk edge (for ever with clk stopped). Fix: the d_cosim
+  wrapper delays pg by 1 ps.
+
+Benches and simulator
+---------------------
+
+- **Time step capped by the print step.** ngspice limits its step to the tran print step, so
+  ``tran 20p`` gave 74,645 points and a shift bench of 280 ns took 105 s. Fix: a print step of
+  0.2 to 0.5 ns, since every source edge is a breakpoint anyway.
+- **KLU failed the operating point at the slow corner.** With KLU every node went to NaN in the
+  transient operating point at ss, 1.08 V, -40 C. Fix: the default sparse solver.
+- **reltol 1e-4 doubled the CPU time.** A whole-circuit read took 5.8 CPU-minutes at tt. With
+  reltol 1e-3 (Gear kept) it takes about 3, and the calibration codes, window and word at tt agree
+  to 0.02 mV.
+- **Comparison read as a redirect.** In ngspice control code, ``>`` inside ``let`` writes a file.
+  Every comparison uses ``gt``.
+- **Word decoded on the falling edges.** The harness clock rises at tclk/2 plus n periods, and
+  the first decode sampled at n periods, so a correct circuit decoded as d0, d0, d1 to d8. This was
+  found by review before the bench ran (R3-1). Fix: sample half a period later.

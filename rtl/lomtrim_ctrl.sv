@@ -1,0 +1,216 @@
+// Power-up sequencer that calibrates VREF on the replica fuses and reads the fuse bank.
+
+`timescale 1ns / 1ps
+`default_nettype none
+
+module lomtrim_ctrl (
+    input  wire        clk,
+    input  wire        pg,        // power-good, asynchronous, low powers down
+    input  wire        q_ri,      // intact replica slice
+    input  wire        q_rb,      // blown replica slice
+    output logic       bias_en,
+    output logic       settle,
+    output logic [3:0] code,
+    output logic       over,
+    output logic       sample,
+    output logic       rst,
+    output logic       fire,
+    output logic       load,
+    output logic       shift_en,
+    output logic       clr,
+    output logic       sen,
+    output logic       valid,
+    output logic       cal_fail
+);
+
+    // SEQUENCE STEPS
+    // Step 0 covers the synchroniser. Decisions take four steps each from
+    // SEARCH_FIRST on: four against ri, four against rb, overrange, read.
+    localparam logic [5:0] SETTLE_FIRST  = 6'd1;
+    localparam logic [5:0] SETTLE_LAST   = 6'd4;
+    localparam logic [5:0] SEARCH_FIRST  = 6'd9;
+    localparam logic [5:0] READ_LAST     = 6'd48;
+    localparam logic [5:0] LOAD_STEP     = 6'd49;
+    localparam logic [5:0] SHIFT_FIRST   = 6'd50;
+    localparam logic [5:0] SHIFT_LAST    = 6'd58;
+    localparam logic [5:0] DONE_STEP     = 6'd60;
+
+    localparam logic [3:0] FIRST_RB      = 4'd4;
+    localparam logic [3:0] OVERRANGE     = 4'd8;
+    localparam logic [3:0] READ          = 4'd9;
+
+    localparam logic [3:0] TRIAL_MSB     = 4'b1000;
+
+    // POWER-GOOD SYNCHRONISER
+    // Every flop is cleared by pg itself. Apart from pg_meta, each one sees its
+    // reset value at D until pg_sync rises (q_ri and q_rb are 0 while the slices
+    // are off), so the asynchronous release of pg cannot upset it.
+    logic pg_meta, pg_sync;
+
+    always_ff @(posedge clk or negedge pg)
+        if (!pg) begin
+            pg_meta <= 1'b0;
+            pg_sync <= 1'b0;
+        end else begin
+            pg_meta <= 1'b1;
+            pg_sync <= pg_meta;
+        end
+
+    // STEP COUNTER
+    logic [5:0] step;
+    logic [5:0] step_next;
+
+    always_comb
+        if (!pg_sync)
+            step_next = 6'd0;
+        else if (step == DONE_STEP)
+            step_next = DONE_STEP;
+        else
+            step_next = step + 6'd1;
+
+    always_ff @(posedge clk or negedge pg)
+        if (!pg)
+            step <= 6'd0;
+        else
+            step <= step_next;
+
+    // DECISION DECODE
+    // Rising-edge flops decode the step they enter, falling-edge flops the
+    // step they sit in.
+    logic [5:0] offset_next, offset_now;
+    logic       decision_next, decision_now;
+    logic [3:0] index_next;
+    logic       trial_edge;
+
+    assign offset_next   = step_next - SEARCH_FIRST;
+    assign offset_now    = step - SEARCH_FIRST;
+    assign decision_next = step_next >= SEARCH_FIRST && step_next <= READ_LAST;
+    assign decision_now  = step >= SEARCH_FIRST && step <= READ_LAST;
+    assign index_next    = offset_next[5:2];
+    assign trial_edge    = decision_next && offset_next[1:0] == 2'd0;
+
+    // REPLICA CAPTURE
+    // One flop per input on the falling edge, and nothing else reads q_ri or
+    // q_rb. Only the value taken 20 ns after fire is used, half a cycle later.
+    logic q_ri_seen, q_rb_seen;
+
+    always_ff @(negedge clk or negedge pg)
+        if (!pg) begin
+            q_ri_seen <= 1'b0;
+            q_rb_seen <= 1'b0;
+        end else begin
+            q_ri_seen <= q_ri;
+            q_rb_seen <= q_rb;
+        end
+
+    // LATCH CONTROL
+    always_ff @(negedge clk or negedge pg)
+        if (!pg) begin
+            rst  <= 1'b1;
+            fire <= 1'b0;
+        end else if (step > SHIFT_LAST) begin
+            rst  <= 1'b1;
+            fire <= 1'b0;
+        end else if (decision_now) begin
+            case (offset_now[1:0])
+                2'd0: rst <= 1'b0;
+                2'd2: fire <= 1'b1;
+                2'd3:
+                    // The latches keep the read result for the load.
+                    if (step != READ_LAST) begin
+                        rst  <= 1'b1;
+                        fire <= 1'b0;
+                    end
+                default: ;
+            endcase
+        end
+
+    // BINARY SEARCH
+    logic [3:0] mask;
+    logic [3:0] ri_code, rb_code;
+    logic       decided;
+    logic [3:0] resolved;
+    logic [4:0] code_sum;
+
+    assign decided  = index_next <= FIRST_RB ? q_ri_seen : q_rb_seen;
+    assign resolved = decided ? code : code & ~mask;
+    assign code_sum = {1'b0, ri_code} + {1'b0, rb_code};
+
+    always_ff @(posedge clk or negedge pg)
+        if (!pg) begin
+            code    <= 4'd0;
+            mask    <= 4'd0;
+            over    <= 1'b0;
+            ri_code <= 4'd0;
+            rb_code <= 4'd0;
+        end else if (trial_edge) begin
+            case (index_next)
+                4'd0: begin
+                    code <= TRIAL_MSB;
+                    mask <= TRIAL_MSB;
+                end
+                FIRST_RB: begin
+                    ri_code <= resolved;
+                    code    <= TRIAL_MSB;
+                    mask    <= TRIAL_MSB;
+                end
+                OVERRANGE: begin
+                    rb_code <= resolved;
+                    code    <= resolved;
+                    over    <= 1'b1;
+                end
+                READ: begin
+                    code <= code_sum[4:1];
+                    over <= 1'b0;
+                end
+                default: begin
+                    code <= resolved | mask >> 1;
+                    mask <= mask >> 1;
+                end
+            endcase
+        end else if (step_next == LOAD_STEP) begin
+            code <= 4'd0;
+        end
+
+    // CALIBRATION CHECK
+    logic window_short;
+
+    assign window_short = {1'b0, rb_code} < {1'b0, ri_code} + 5'd2;
+
+    always_ff @(posedge clk or negedge pg)
+        if (!pg)
+            cal_fail <= 1'b0;
+        else if (trial_edge && index_next == READ)
+            cal_fail <= cal_fail | q_rb_seen | window_short;
+        else if (step_next == LOAD_STEP)
+            cal_fail <= cal_fail | q_ri_seen | ~q_rb_seen;
+
+    // PHASE OUTPUTS
+    logic shifting;
+
+    assign shifting = step_next >= SHIFT_FIRST && step_next <= SHIFT_LAST;
+
+    always_ff @(posedge clk or negedge pg)
+        if (!pg) begin
+            bias_en  <= 1'b0;
+            settle   <= 1'b0;
+            sample   <= 1'b0;
+            load     <= 1'b0;
+            shift_en <= 1'b0;
+            clr      <= 1'b1;
+            sen      <= 1'b0;
+            valid    <= 1'b0;
+        end else begin
+            bias_en  <= step_next >= SETTLE_FIRST && step_next <= READ_LAST;
+            settle   <= step_next >= SETTLE_FIRST && step_next <= SETTLE_LAST;
+            sample   <= decision_next && offset_next[1:0] == 2'd1;
+            load     <= step_next == LOAD_STEP;
+            shift_en <= shifting;
+            clr      <= !(step_next == LOAD_STEP || shifting);
+            sen      <= step_next == LOAD_STEP || shifting;
+            valid    <= step_next == DONE_STEP;
+        end
+
+endmodule
+
+`default_nettype wire
