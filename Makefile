@@ -4,7 +4,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-CELLS := bias sense_slice ladder vref_mux phase_gen shift_stage ctrl_buf
+CELLS := bias sense_slice ladder vref_mux phase_gen shift_stage ctrl_buf rail_gate
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
 .PHONY: all netlists cosim test read clean
@@ -30,6 +30,7 @@ clean:
 # SIGN-OFF
 # signoff runs every bench at its corners; only SIGNOFF PASS is signed off.
 test: all
+	$(MAKE) -C rtl tb
 	signoff run signoff/lomtrim.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending

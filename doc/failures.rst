@@ -33,6 +33,16 @@ Reference path
   and 3 mV of history. Cause: capacitance that adds no conductance at the low taps. Fix: 0.5 um
   gates, NMOS 4u and PMOS 2u.
 
+Standby
+-------
+
+- **338 nA powered down at the fast corner.** A power-down operating point with one supply source
+  for each instance showed 188 nA in the code and over buffers: they held the gates of the 0.5 um
+  mux transmission gates at vdda over channels at vssa, and the gate leakage of that oxide at
+  105 C is a few nA per square micrometre. Fix: the five buffers sit on a rail that a 4u/0.5u PMOS
+  header (rail_gate) switches off with the bias. The rail then rests at 26 mV and the standby bench
+  gives 154 nA at fast.
+
 Shift chain
 -----------
 
@@ -59,6 +69,14 @@ Benches and simulator
 - **reltol 1e-4 doubled the CPU time.** A whole-circuit read took 5.8 CPU-minutes at tt. With
   reltol 1e-3 (Gear kept) it takes about 3, and the calibration codes, window and word at tt agree
   to 0.02 mV.
+- **Operating point lost at the slow corner.** Three runs at ss, 1.08 V, -40 C (an open ri replica,
+  ripple at 180 degrees and two ripple stretch runs) stopped with "Transient op failed, timestep too
+  small". In power-down many nodes hang only on off devices, whose leakage at -40 C is far below
+  ngspice's tolerances. Fix: a 1 Tohm shunt on every node (rshunt), under 1 nA in all.
+- **The co-simulated controller runs once a deck.** A second run after alterparam and reset found
+  "This VVP simulation has already run and can not be reused", so the ripple polarities and the
+  broken-replica cases are conditions of their own (ripple_phase plus 180, replica_case), one run
+  each.
 - **Comparison read as a redirect.** In ngspice control code, ``>`` inside ``let`` writes a file.
   Every comparison uses ``gt``.
 - **Word decoded on the falling edges.** The harness clock rises at tclk/2 plus n periods, and

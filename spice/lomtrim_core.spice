@@ -3,13 +3,16 @@
 + bias_en_i settle_i code0_i code1_i code2_i code3_i over_i sample_i rst_i fire_i load_i shift_en_i clr_i
 
 * CONTROL BUFFERS
+* The code and over buffers sit on a rail that is switched off in power-down, so that no mux gate
+* holds the supply across its oxide while the bias is off.
+xrail vdda vssa bias_en_b vdda_code rail_gate
 xbuf_bias vdda vssa bias_en_i bias_en bias_en_b ctrl_buf
 xbuf_settle vdda vssa settle_i settle settle_b ctrl_buf
-xbuf_code0 vdda vssa code0_i code0 code0_b ctrl_buf
-xbuf_code1 vdda vssa code1_i code1 code1_b ctrl_buf
-xbuf_code2 vdda vssa code2_i code2 code2_b ctrl_buf
-xbuf_code3 vdda vssa code3_i code3 code3_b ctrl_buf
-xbuf_over vdda vssa over_i over over_b ctrl_buf
+xbuf_code0 vdda_code vssa code0_i code0 code0_b ctrl_buf
+xbuf_code1 vdda_code vssa code1_i code1 code1_b ctrl_buf
+xbuf_code2 vdda_code vssa code2_i code2 code2_b ctrl_buf
+xbuf_code3 vdda_code vssa code3_i code3 code3_b ctrl_buf
+xbuf_over vdda_code vssa over_i over over_b ctrl_buf
 xbuf_sample vdda vssa sample_i sample sample_b ctrl_buf
 xbuf_rst vdda vssa rst_i rst rst_b ctrl_buf
 xbuf_fire vdda vssa fire_i fire fire_b ctrl_buf

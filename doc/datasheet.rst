@@ -1,0 +1,284 @@
+Lomtrim datasheet
+=================
+
+Lomtrim reads eight data fuses and two replica fuses at power-up and shifts them out as a ten-bit
+word for the trim bank of a SerDes lane. Every figure below comes from ngspice on the schematic
+netlists, with estimated wire loads, through ``signoff run signoff/lomtrim.toml`` (the CI run) or
+``signoff sim`` of one bench, as named. No layout is extracted yet, and no figure comes from the
+model, which is not built.
+
+Operation
+---------
+
+At power-good the controller synchronises pg, turns on the bias, the ladder header and the strong
+PMOS of every slice, and then releases the strong devices so that each fuse node settles on its
+20 uA weak pair. Four decisions against the intact replica and four against the blown replica find
+``c_ri`` and ``c_rb``, the largest codes whose taps lie below each replica's node. One more decision
+checks rb against the overrange tap at 24/32 of the supply. VREF is then set to
+``floor((c_ri + c_rb) / 2)`` and all ten slices decide together. Bias, ladder and sense devices turn
+off, the latches hold their results, and q of every slice loads into its shift stage, so sout
+carries d0 before the first sen edge.
+
+Each decision takes four clk cycles:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Action
+   * - falling N0
+     - q of the previous decision is captured by one flop, rst rises, fire falls
+   * - rising P1
+     - next trial code
+   * - falling N1
+     - rst falls
+   * - rising P2
+     - sample rises
+   * - rising P3
+     - sample falls (vref has had 40 ns)
+   * - falling N3
+     - fire rises
+   * - falling N4
+     - q captured, 20 ns after fire (this is N0 of the next decision)
+
+The whole sequence is 62 cycles. Outside the word, clr holds both nodes of every shift stage and
+sout at vssa, and in power-down every analog block is off with its nodes at a rail.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Contents
+   * - bias
+     - Diode PMOS unit 4u/2u to ibias through a stacked enable pair. Off: pbias pulled to vdda, ibias tied to vssa
+   * - sense_slice
+     - Weak pair (two 4u/2u units), strong PMOS 1u/0.5u, sampling gates 0.3u/0.5u, reset NMOS, latch (PMOS 2u/0.5u, NMOS 1u/0.5u) with head and foot, q buffer and a matched dummy buffer on n2
+   * - ladder
+     - 32 rppd units of 1.88 kohm (1u x 7u), half units at the ends and around the overrange tap, PMOS header 20u/0.5u
+   * - vref_mux
+     - Four-level tree of transmission gates (NMOS 4u/0.5u, PMOS 2u/0.5u) and a 2:1 to the overrange tap
+   * - phase_gen
+     - clk gated by shift_en and pg, cross-coupled NAND pair with delay pairs into 2u x 2u MIM loads
+   * - shift_stage
+     - Master and slave clocked inverters, load gate into the slave node, clear NMOS on both nodes
+   * - ctrl_buf
+     - Two inverters (PMOS 2u/0.5u, stacked NMOS 1u/0.13u) giving each control signal and its complement
+   * - rail_gate
+     - PMOS header 4u/0.5u for the code and over buffers, off in power-down
+
+The fuses are the kit's rsil and rhigh, 1 um wide, sized for their nominal values at 27 C on
+typical resistors: 20.55 um (150 ohm), 27.83 um (200 ohm) and 42.40 um (300 ohm) of rsil, and
+10.04 um (15 kohm), 13.42 um (20 kohm) and 20.19 um (30 kohm) of rhigh.
+
+Results
+-------
+
+Rows of the specification, from the CI run on the schematic. Where a row runs at several corners
+or conditions, the worst value is given with the place where it occurred.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Result
+     - Where
+   * - read (bench read)
+     - 0 bit errors
+     - 0
+     - tt, slow, fast
+   * - read_inverse (bench read_inverse)
+     - 0 bit errors
+     - 0
+     - tt
+   * - read_ripple (bench ripple, 80 mV p-p, phases 0, 60, 120)
+     - 0 bit errors
+     - 0
+     - every corner; the smallest window was 26 mV (fast, 60 degrees)
+   * - valid_time (bench read)
+     - 2000 ns
+     - 1235 ns
+     - every corner
+   * - mean_current (bench blank)
+     - 450 uA
+     - 217 uA
+     - tt
+   * - standby_current (bench standby)
+     - 200 nA
+     - 154 nA
+     - fast (signoff sim standby at fast, after the switched rail was added)
+   * - latch_offset (bench offset, 30 samples)
+     - 8 mV sigma
+     - 4.80 mV
+     - tt
+   * - sense_window (bench window)
+     - at least 40 mV
+     - 89 mV
+     - fast (93 mV at tt, 165 mV at slow)
+   * - logic_reset (bench reset)
+     - 0 unknown outputs
+     - 0
+     - Icarus
+
+The rows model_code, logic_bench and the three flow rows have no bench yet and stand in the pending
+list.
+
+Calibration at the corners (bench read):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - c_ri
+     - c_rb
+     - VREF code
+     - Window (mV)
+   * - tt, 1.2 V, 27 C
+     - 0
+     - 10
+     - 5
+     - 93.3
+   * - slow, 1.08 V, -40 C, wcs
+     - 0
+     - 15
+     - 7
+     - 165.1
+   * - fast, 1.32 V, 105 C, bcs
+     - 0
+     - 5
+     - 2
+     - 89.2
+
+Block rows of the project (CI run): one slice makes no wrong decision against vref from 60 to
+900 mV at any corner and leaks 5.5 nA at fast. The weakest mux gate conducts 90 uS at slow. The
+sampled vref moves by at most 1.26 mV with the previous code. Ladder and mux leak 16.5 nA at fast.
+The shift chain delivers its word at every corner with a phase gap of 1.08 ns at fast and 2.03 ns at
+slow. A broken replica (rb open, rb shorted, ri open) raises cal_fail at every corner.
+
+Ripple
+------
+
+Ripple of 100 MHz sits on vdda and vssa in antiphase. The ripple bench clocks at 48.5 MHz, so the
+read decision sees the ripple phase opposite to the last rb decision, and the locked phases 0, 60
+and 120 degrees are also run in the opposite polarity (180, 240, 300) as a project row. At 80 mV
+every word is right. The 150 mV stretch row read two bits wrong at fast, 0 degrees (window
+-2.7 mV), and two of its slow runs failed to simulate before the shunt option was added. It gates
+nothing and is printed by every CI run. The opposite polarity is not run at 150 mV.
+
+Leakage budget
+--------------
+
+The budget rests on bench leakage, which prints the off-current per micrometre of each lv device
+kind. At ff, 1.32 V, 105 C (CI run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device, L
+     - Off-current (nA/um)
+   * - NMOS 0.13 um
+     - 3.74
+   * - NMOS 0.5 um
+     - 25.4
+   * - NMOS 1 um
+     - 22.6
+   * - two stacked NMOS 0.13 um
+     - 0.81
+   * - PMOS 0.13 um
+     - 8.16
+   * - PMOS 0.5 um
+     - 0.74
+   * - PMOS 2 um
+     - 0.26
+
+Long lv NMOS leak more than minimum ones in this kit, so every NMOS that is off across the supply
+in power-down is minimum length or stacked, and every such PMOS is 0.5 um or longer.
+
+A power-down operating point at the fast corner, one supply source for each instance, split the
+first 331 nA of the core (before the switched rail). The code and over buffers drew 188 nA, the gate
+leakage of the mux gates that they held at vdda. With their rail switched off the core draws
+145 nA at that operating point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Blocks
+     - nA at ff, 1.32 V, 105 C
+   * - ten slices
+     - 55
+   * - ctrl_buf (nine on vdda)
+     - 33
+   * - phase_gen
+     - 19
+   * - shift chain (ten stages)
+     - 17
+   * - ladder header
+     - 12
+   * - vref_mux
+     - 5
+   * - rail_gate and the five switched buffers
+     - 5
+   * - bias
+     - 1.5
+
+The standby bench gives 154 nA at fast, the largest of its three windows. At tt it reads 23 nA with
+clk stopped and 2.5 nA with clk running, a difference that has not been explained yet.
+
+Simulation set-up
+-----------------
+
+All runs use Gear integration with reltol 1e-3 and a 1 Tohm shunt on every node (ngspice's rshunt),
+without which the operating point at the slow corner did not converge in some runs. The shunt draws
+about 1 pA for each node at the supply, under 1 nA in all. The co-simulated controller cannot be
+restarted inside a deck, so each condition is a run of its own.
+
+CPU time
+--------
+
+Time of each bench in the CI run, eight runs at a time on eight cores (one thread per run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes in all
+     - Longest run (s)
+   * - ripple
+     - 27
+     - 100.7
+     - 339
+   * - calfail
+     - 9
+     - 37.6
+     - 316
+   * - standby
+     - 3
+     - 14.5
+     - 353
+   * - read
+     - 3
+     - 11.0
+     - 245
+   * - window
+     - 3
+     - 10.7
+     - 223
+   * - offset
+     - 30
+     - 4.3
+     - 11
+   * - blank, read_inverse
+     - 2
+     - 7.3
+     - 220
+   * - slice, ladder, shift, conductance, leakage, reset
+     - 16
+     - 3.4
+     - 38
+
+The whole CI run of the sign-off took 25 minutes. A whole-circuit run of 1.32 us takes about
+3.5 minutes under that load, which is over the 2 CPU-minutes per 1.1 us that the plan set for it.

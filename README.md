@@ -1,0 +1,98 @@
+# Lomtrim
+
+Lomtrim is a power-up eFuse reader for the trim bank of a SerDes lane, built from sg13_lv devices
+on IHP SG13G2. At power-good it calibrates VREF on two replica fuses and reads eight data fuses into
+a ten-bit serial word, well inside 2 us. It works from 1.08 to 1.32 V and from -40 to 105 C.
+
+Each fuse hangs from vdda through a weak PMOS that carries 20 uA, mirrored from the chip's 10 uA
+bias current, so an intact fuse (rsil, 150 to 300 ohm) sits a few millivolts above vssa and a blown
+one (rhigh, 15 to 30 kohm) a few hundred. A strong PMOS in parallel carries the current while the
+node settles and is then released. The fuse node and VREF are sampled through transmission gates
+onto a cross-coupled latch sense amplifier, and the results load in parallel into a two-phase
+dynamic shift register of clocked inverters. This is the abnormal-leakage sensor of Kanda et al.,
+"Abnormal leakage current suppression scheme for low standby current SRAM" (title in translation),
+section "Circuit configuration and operation", with the cell supply line replaced by a fuse.
+
+VREF comes from a 16-tap rppd ladder over the lower half of the supply. A SystemVerilog controller
+runs a 4-bit binary search of the ladder against each replica (200 ohm and 20 kohm) and sets VREF
+at the mid code, so every threshold tracks the fuse material, the sense current and the supply.
+
+## Block diagram
+
+```
+ ibias ─┤ bias ├─ pbias ──────────────┬──────────────┬─── ... (10 slices)
+                                      │              │
+ fuse[k] ─────────────────────── sense_slice[k]   sense_slice[ri], [rb] ── replica fuses inside
+                                  │ vref   │ q[k]          │ q_ri, q_rb ──► controller
+ ladder ─ vref_mux ◄─ code, over ─┘        ▼
+                                  shift_stage[k] ──► ... ──► sout
+ clk ─► phase_gen ◄─ shift_en, pg    phi1/phi2 ▲
+ clk, pg ─► controller ─► ctrl_buf ─► bias_en, settle, code, over, sample, rst, fire, load, shift_en, clr
+                       └─► sen, valid, cal_fail
+```
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdda, vssa | supply | Analog supply, 1.08 to 1.32 V |
+| vddd, vssd | supply | Logic supply of the controller |
+| clk | input | 50 MHz clock. It may keep running while powered down |
+| pg | input | Power-good, asynchronous, active high. Low powers everything down |
+| ibias | input | 10 uA sunk by the chip's bias generator, which stays on while pg is low. The pin sits at 0.28 to 0.61 V over the corners |
+| fuse0 to fuse7 | analog | Top of each data fuse. The fuse array returns to vssa |
+| sout | output | Serial word: d0 first, then d1 to d7, ri (expected 0) and rb (expected 1). Low outside the word |
+| sen | output | High for exactly ten rising edges of clk, on each of which the trim bank samples sout |
+| valid | output | Rises after the tenth bit and stays high until pg falls |
+| cal_fail | output | Fewer than two codes between the replicas, rb above the overrange tap, or the replicas read back wrong |
+
+## Results
+
+Every figure is from ngspice on the schematic netlists with estimated wire loads, in the CI run
+of `signoff run signoff/lomtrim.toml` (standby after the switched rail: `signoff sim` of bench
+standby at fast). No layout is extracted yet, and the chip model is not built. The datasheet
+(doc/datasheet.rst) has the conditions and the block figures.
+
+| Row | Limit | Result | Bench, worst corner |
+|---|---|---|---|
+| Every bit reads correctly | 0 errors | 0 | read, every corner |
+| Inverse pattern | 0 errors | 0 | read_inverse, tt |
+| 80 mV p-p ripple on vdda and vssa | 0 errors | 0 | ripple, every corner and six phases |
+| 150 mV p-p ripple (stretch) | 0 errors | 2 | ripple, fast, 0 degrees |
+| Power-good to valid | 2000 ns | 1235 ns | read, every corner |
+| Mean analog current, blank bank | 450 uA | 217 uA | blank, tt |
+| Powered-down analog current | 200 nA | 154 nA | standby, fast |
+| Latch offset sigma, untrimmed | 8 mV | 4.80 mV | offset, tt, 30 samples |
+| Sense window | 40 mV | 89 mV | window, fast |
+| Model code against transistors | 1 code | not built | pending |
+| Controller reset, no unknown output | 0 | 0 | reset, Icarus |
+| Logic bench, flow violations and slack | 0 | not built | pending |
+
+What is not built or not met is listed in `signoff/pending`, which `make test` prints.
+
+## Use
+
+The project needs the sign-off tool `signoff`, which is installed on the build machine. It runs
+every bench of `signoff/lomtrim.toml` at the corners of the specification and holds each figure to
+its row. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. While
+rows stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
+
+Two commands do all the set-up and work, from a clone with the kit in `$PDK_ROOT/ihp-sg13g2`:
+
+- `make read` builds the netlists and the controller and runs one power-up read of the test pattern
+  at typical. It prints the calibration codes, the word (d0 as bit 0) and the time from power-good
+  to valid.
+- `make test` builds everything, runs the controller's testbench in Icarus and then
+  `signoff run signoff/lomtrim.toml`, and prints `signoff/pending`. CI runs `.ci/run`, which installs
+  what the build uses and calls `make test`.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| xschem | Leaf cells: bias, sense_slice, ladder, vref_mux, phase_gen, shift_stage, ctrl_buf |
+| spice | Levels above the leaf cells, and the controller's co-simulation wrapper with its bridges |
+| rtl | Controller, its d_cosim wrapper, the reset test and the testbench |
+| benches | ngspice decks, one per bench of the sign-off configuration |
+| signoff | Sign-off configuration, the locked limits and the pending list |
+| doc | Datasheet, design review, design failures |
