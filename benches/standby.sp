@@ -7,8 +7,11 @@ Lomtrim powered-down current: before a read, after a read with clk running, and 
 * DYNAMIC NODES AT MID-RAIL
 .ic v(xdut.xcore.s0)={vdd/2} v(xdut.xcore.s1)={vdd/2} v(xdut.xcore.s2)={vdd/2} v(xdut.xcore.s3)={vdd/2}
 + v(xdut.xcore.s4)={vdd/2} v(xdut.xcore.s5)={vdd/2} v(xdut.xcore.s6)={vdd/2} v(xdut.xcore.s7)={vdd/2}
-+ v(xdut.xcore.s8)={vdd/2} v(xdut.xcore.s9)={vdd/2}
-+ v(xdut.xcore.xstage0.m)={vdd/2} v(xdut.xcore.xstage5.m)={vdd/2} v(xdut.xcore.xstage9.m)={vdd/2}
++ v(xdut.xcore.s8)={vdd/2} v(xdut.xcore.s9)={vdd/2} v(xdut.xcore.xstage0.m)={vdd/2} v(xdut.xcore.xstage1.m)={vdd/2}
++ v(xdut.xcore.xstage2.m)={vdd/2} v(xdut.xcore.xstage3.m)={vdd/2} v(xdut.xcore.xstage4.m)={vdd/2} v(xdut.xcore.xstage5.m)={vdd/2}
++ v(xdut.xcore.xstage6.m)={vdd/2} v(xdut.xcore.xstage7.m)={vdd/2} v(xdut.xcore.xstage8.m)={vdd/2} v(xdut.xcore.xstage9.m)={vdd/2}
++ v(xdut.xcore.xslice0.n1)={vdd/2} v(xdut.xcore.xslice0.n2)={vdd/2} v(xdut.xcore.xslice7.n1)={vdd/2} v(xdut.xcore.xslice7.n2)={vdd/2}
++ v(xdut.xcore.xslice_ri.n1)={vdd/2} v(xdut.xcore.xslice_ri.n2)={vdd/2} v(xdut.xcore.xslice_rb.n1)={vdd/2} v(xdut.xcore.xslice_rb.n2)={vdd/2}
 
 .control
 save i(vsup_a) v(valid)

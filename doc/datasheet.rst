@@ -76,7 +76,7 @@ typical resistors: 20.55 um (150 ohm), 27.83 um (200 ohm) and 42.40 um (300 ohm)
 Results
 -------
 
-Rows of the specification, from the CI run on the schematic. Where a row runs at several corners
+Rows of the specification, from the CI run on the schematic (signoff run signoff/lomtrim.toml). Where a row runs at several corners
 or conditions, the worst value is given with the place where it occurred.
 
 .. list-table::
@@ -97,27 +97,27 @@ or conditions, the worst value is given with the place where it occurred.
    * - read_ripple (bench ripple, 80 mV p-p, phases 0, 60, 120)
      - 0 bit errors
      - 0
-     - every corner; the smallest window was 26 mV (fast, 60 degrees)
+     - every corner; the smallest window was 25.9 mV (fast, 60 degrees)
    * - valid_time (bench read)
      - 2000 ns
      - 1235 ns
      - every corner
    * - mean_current (bench blank)
      - 450 uA
-     - 217 uA
+     - 217.3 uA
      - tt
    * - standby_current (bench standby)
      - 200 nA
-     - 154 nA
-     - fast (signoff sim standby at fast, after the switched rail was added)
+     - 153.7 nA
+     - fast
    * - latch_offset (bench offset, 30 samples)
      - 8 mV sigma
      - 4.80 mV
      - tt
    * - sense_window (bench window)
      - at least 40 mV
-     - 89 mV
-     - fast (93 mV at tt, 165 mV at slow)
+     - 89.1 mV
+     - fast (92.8 mV at tt, 164.9 mV at slow)
    * - logic_reset (bench reset)
      - 0 unknown outputs
      - 0
@@ -140,17 +140,17 @@ Calibration at the corners (bench read):
      - 0
      - 10
      - 5
-     - 93.3
+     - 92.8
    * - slow, 1.08 V, -40 C, wcs
      - 0
      - 15
      - 7
-     - 165.1
+     - 164.9
    * - fast, 1.32 V, 105 C, bcs
      - 0
      - 5
      - 2
-     - 89.2
+     - 89.1
 
 Block rows of the project (CI run): one slice makes no wrong decision against vref from 60 to
 900 mV at any corner and leaks 5.5 nA at fast. The weakest mux gate conducts 90 uS at slow. The
@@ -164,9 +164,10 @@ Ripple
 Ripple of 100 MHz sits on vdda and vssa in antiphase. The ripple bench clocks at 48.5 MHz, so the
 read decision sees the ripple phase opposite to the last rb decision, and the locked phases 0, 60
 and 120 degrees are also run in the opposite polarity (180, 240, 300) as a project row. At 80 mV
-every word is right. The 150 mV stretch row read two bits wrong at fast, 0 degrees (window
--2.7 mV), and two of its slow runs failed to simulate before the shunt option was added. It gates
-nothing and is printed by every CI run. The opposite polarity is not run at 150 mV.
+every word is right, with at least 25.9 mV of window (fast, 60 degrees). The 150 mV stretch row is
+met too, but with only 6.5 mV of window at fast, 60 degrees. An earlier run, before the switched
+rail and the shunt option, read two bits wrong at fast, 0 degrees (window -2.7 mV), so the stretch
+margin is not robust. The opposite polarity is not run at 150 mV.
 
 Leakage budget
 --------------
@@ -224,8 +225,11 @@ leakage of the mux gates that they held at vdda. With their rail switched off th
    * - bias
      - 1.5
 
-The standby bench gives 154 nA at fast, the largest of its three windows. At tt it reads 23 nA with
-clk stopped and 2.5 nA with clk running, a difference that has not been explained yet.
+The standby bench gives 153.7 nA at fast, the largest of its three windows. At tt and slow, where
+the leakage is far below 1 nA, its windows read from -17.6 to +13.5 nA, and an earlier tt run read
+23 nA with clk stopped. That spread is the error of the transient average over the clock's
+displacement current and the bench's 1 ns step, so the standby figure carries about 20 nA of
+uncertainty. The operating-point split above does not have it.
 
 Simulation set-up
 -----------------
@@ -238,7 +242,8 @@ restarted inside a deck, so each condition is a run of its own.
 CPU time
 --------
 
-Time of each bench in the CI run, eight runs at a time on eight cores (one thread per run):
+Time of each bench in the CI run on a clean clone, eight runs at a time on eight cores (one thread
+per run):
 
 .. list-table::
    :header-rows: 1
@@ -249,36 +254,38 @@ Time of each bench in the CI run, eight runs at a time on eight cores (one threa
      - Longest run (s)
    * - ripple
      - 27
-     - 100.7
-     - 339
+     - 100.4
+     - 253
    * - calfail
      - 9
-     - 37.6
-     - 316
+     - 31.8
+     - 243
    * - standby
      - 3
-     - 14.5
-     - 353
+     - 12.0
+     - 254
    * - read
      - 3
-     - 11.0
+     - 11.7
      - 245
    * - window
      - 3
-     - 10.7
-     - 223
+     - 8.6
+     - 181
+   * - blank, read_inverse
+     - 2
+     - 8.1
+     - 252
    * - offset
      - 30
      - 4.3
      - 11
-   * - blank, read_inverse
-     - 2
-     - 7.3
-     - 220
    * - slice, ladder, shift, conductance, leakage, reset
      - 16
-     - 3.4
-     - 38
+     - 3.3
+     - 45
 
-The whole CI run of the sign-off took 25 minutes. A whole-circuit run of 1.32 us takes about
-3.5 minutes under that load, which is over the 2 CPU-minutes per 1.1 us that the plan set for it.
+The sign-off part of that CI run took 24 minutes. A whole-circuit read of 1.32 us takes about
+4 minutes under that load. Alone on the machine, ``signoff sim signoff/lomtrim.toml read --corner tt``
+took 2.7 CPU-minutes for 1.32 us, about 2.3 for 1.1 us, which is over the 2 CPU-minutes per 1.1 us
+that the plan set for it.

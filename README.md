@@ -49,8 +49,7 @@ at the mid code, so every threshold tracks the fuse material, the sense current 
 ## Results
 
 Every figure is from ngspice on the schematic netlists with estimated wire loads, in the CI run
-of `signoff run signoff/lomtrim.toml` (standby after the switched rail: `signoff sim` of bench
-standby at fast). No layout is extracted yet, and the chip model is not built. The datasheet
+of `signoff run signoff/lomtrim.toml`. No layout is extracted yet, and the chip model is not built. The datasheet
 (doc/datasheet.rst) has the conditions and the block figures.
 
 | Row | Limit | Result | Bench, worst corner |
@@ -58,12 +57,12 @@ standby at fast). No layout is extracted yet, and the chip model is not built. T
 | Every bit reads correctly | 0 errors | 0 | read, every corner |
 | Inverse pattern | 0 errors | 0 | read_inverse, tt |
 | 80 mV p-p ripple on vdda and vssa | 0 errors | 0 | ripple, every corner and six phases |
-| 150 mV p-p ripple (stretch) | 0 errors | 2 | ripple, fast, 0 degrees |
+| 150 mV p-p ripple (stretch) | 0 errors | 0 (6.5 mV of window) | ripple, fast, 60 degrees |
 | Power-good to valid | 2000 ns | 1235 ns | read, every corner |
-| Mean analog current, blank bank | 450 uA | 217 uA | blank, tt |
-| Powered-down analog current | 200 nA | 154 nA | standby, fast |
+| Mean analog current, blank bank | 450 uA | 217.3 uA | blank, tt |
+| Powered-down analog current | 200 nA | 153.7 nA | standby, fast |
 | Latch offset sigma, untrimmed | 8 mV | 4.80 mV | offset, tt, 30 samples |
-| Sense window | 40 mV | 89 mV | window, fast |
+| Sense window | 40 mV | 89.1 mV | window, fast |
 | Model code against transistors | 1 code | not built | pending |
 | Controller reset, no unknown output | 0 | 0 | reset, Icarus |
 | Logic bench, flow violations and slack | 0 | not built | pending |
