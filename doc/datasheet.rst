@@ -226,7 +226,7 @@ leakage of the mux gates that they held at vdda. With their rail switched off th
      - 1.5
 
 The standby bench gives 153.7 nA at fast, the largest of its three windows. At tt and slow, where
-the leakage is far below 1 nA, its windows read from -17.6 to +13.5 nA, and an earlier tt run read
+the leakage is far below 1 nA, its windows read from -15.6 to +13.5 nA, and an earlier tt run read
 23 nA with clk stopped. That spread is the error of the transient average over the clock's
 displacement current and the bench's 1 ns step, so the standby figure carries about 20 nA of
 uncertainty. The operating-point split above does not have it.
