@@ -22,9 +22,8 @@ rpg pg_src pg 1k
 * The chip's 10 uA sink, a mirror that keeps running while pg is low. Its reference
 * current comes from the logic supply, so vdda carries only the reader's own current.
 iref vddd nref 10u
-xref_diode nref nref vssa vssa sg13_lv_nmos w=4u l=8u ng=1 m=1
-xref_sink ibias nref vssa vssa sg13_lv_nmos w=4u l=8u ng=1 m=1
-
+xref_diode nref nref vssa vssa sg13_lv_nmos w=4u l=8u ng=1
+xref_sink ibias nref vssa vssa sg13_lv_nmos w=4u l=8u ng=1
 * READER
 xdut vdda vssa vddd 0 clk pg ibias fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 fuse6 fuse7
 + sout sen valid cal_fail lomtrim

@@ -1,7 +1,7 @@
 Reference path: ladder taps, vref settling and ladder current
 
 * SUPPLIES
-* The slice loads have their own supply, so i(vdda) is the ladder and mux alone.
+* The slices have their own supply, so i(vdda) is the ladder and mux alone.
 vdda vdda 0 {vdd}
 vslice vslice 0 {vdd}
 
@@ -77,24 +77,31 @@ rrst rst_src rst 1.5k
 rsample sample_src sample 1.5k
 rsample_b sample_b_src sample_b 1.5k
 
-* TEN SLICE LOADS
-* Sampling gate onto latch node n2, its reset to vssa and 20 fF of latch load.
-.subckt slice_load vslice vref sample sample_b rst
-xn vref sample n2 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
-xp vref sample_b n2 vslice sg13_lv_pmos w=2u l=2u ng=1 m=1
-xr n2 rst 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xc n2 0 cparasitic c=20f
-.ends slice_load
-xload0 vslice vref sample sample_b rst slice_load
-xload1 vslice vref sample sample_b rst slice_load
-xload2 vslice vref sample sample_b rst slice_load
-xload3 vslice vref sample sample_b rst slice_load
-xload4 vslice vref sample sample_b rst slice_load
-xload5 vslice vref sample sample_b rst slice_load
-xload6 vslice vref sample sample_b rst slice_load
-xload7 vslice vref sample sample_b rst slice_load
-xload8 vslice vref sample sample_b rst slice_load
-xload9 vslice vref sample sample_b rst slice_load
+* TEN SLICES
+* The drawn slice loads the bus. Its bias and strong device are off and its latch is not fired, so
+* only the sampling gates, the reset and the latch nodes act on vref.
+vslice_off slice_off 0 {vdd}
+* pbias, settle_b and fire_b held at the supply
+xslice0 vslice 0 slice_off fuse0 vref slice_off sample sample_b rst 0 slice_off q0 sense_slice
+xslice1 vslice 0 slice_off fuse1 vref slice_off sample sample_b rst 0 slice_off q1 sense_slice
+xslice2 vslice 0 slice_off fuse2 vref slice_off sample sample_b rst 0 slice_off q2 sense_slice
+xslice3 vslice 0 slice_off fuse3 vref slice_off sample sample_b rst 0 slice_off q3 sense_slice
+xslice4 vslice 0 slice_off fuse4 vref slice_off sample sample_b rst 0 slice_off q4 sense_slice
+xslice5 vslice 0 slice_off fuse5 vref slice_off sample sample_b rst 0 slice_off q5 sense_slice
+xslice6 vslice 0 slice_off fuse6 vref slice_off sample sample_b rst 0 slice_off q6 sense_slice
+xslice7 vslice 0 slice_off fuse7 vref slice_off sample sample_b rst 0 slice_off q7 sense_slice
+xslice8 vslice 0 slice_off fuse8 vref slice_off sample sample_b rst 0 slice_off q8 sense_slice
+xslice9 vslice 0 slice_off fuse9 vref slice_off sample sample_b rst 0 slice_off q9 sense_slice
+rfuse0 fuse0 0 150
+rfuse1 fuse1 0 150
+rfuse2 fuse2 0 150
+rfuse3 fuse3 0 150
+rfuse4 fuse4 0 150
+rfuse5 fuse5 0 150
+rfuse6 fuse6 0 150
+rfuse7 fuse7 0 150
+rfuse8 fuse8 0 150
+rfuse9 fuse9 0 150
 
 .control
 * DC TAPS

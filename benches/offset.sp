@@ -6,8 +6,8 @@ Sense slice input-referred offset, trip point found by bisection
 * SUPPLY AND BIAS, DISABLED
 vdda vdda 0 {vdd}
 iref vdda nref 10u
-xmref nref nref 0 0 sg13_lv_nmos w=4u l=8u ng=1 m=1
-xmsink ibias nref 0 0 sg13_lv_nmos w=4u l=8u ng=1 m=1
+xmref nref nref 0 0 sg13_lv_nmos w=4u l=8u ng=1
+xmsink ibias nref 0 0 sg13_lv_nmos w=4u l=8u ng=1
 xbias vdda 0 ibias bias_en bias_en_b pbias bias
 
 * FUSE SIDE AND REFERENCE
@@ -38,9 +38,8 @@ rfireb fireb_source fire_b 1.5k
 
 * SLICE AND THE NEXT STAGE
 xslice vdda 0 pbias fuse vref settle_b sample sample_b rst fire fire_b q sense_slice
-xloadp q_b q vdda vdda sg13_lv_pmos w=2u l=0.5u ng=1 m=1
-xloadn q_b q 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-
+xloadp q_b q vdda vdda sg13_lv_pmos w=2u l=0.5u ng=1
+xloadn q_b q 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 .control
 save q
 

@@ -9,14 +9,14 @@ vdda vdda 0 {vdd}
 vslice vdda_slice 0 {vdd}
 vbias vdda_bias 0 {vdd}
 iref vdda nref 10u
-xmref nref nref 0 0 sg13_lv_nmos w=4u l=8u ng=1 m=1
-xmsink ibias nref 0 0 sg13_lv_nmos w=4u l=8u ng=1 m=1
+xmref nref nref 0 0 sg13_lv_nmos w=4u l=8u ng=1
+xmsink ibias nref 0 0 sg13_lv_nmos w=4u l=8u ng=1
 xbias vdda_bias 0 ibias bias_en bias_en_b pbias bias
 
 * WEAK DEVICES OF THE OTHER NINE SLICES
 .subckt weak_pair vdda vssa pbias
-xweak1 drain pbias vdda vdda sg13_lv_pmos w=4u l=2u ng=1 m=1
-xweak2 drain pbias vdda vdda sg13_lv_pmos w=4u l=2u ng=1 m=1
+xweak1 drain pbias vdda vdda sg13_lv_pmos w=4u l=2u ng=1
+xweak2 drain pbias vdda vdda sg13_lv_pmos w=4u l=2u ng=1
 xfuse drain vssa vssa rsil w=0.5u l=13.52u b=0 m=1
 .ends
 xpair1 vdda 0 pbias weak_pair
@@ -66,9 +66,8 @@ rfireb fireb_source fire_b 1.5k
 
 * SLICE AND THE NEXT STAGE
 xslice vdda_slice 0 pbias fuse vref settle_b sample sample_b rst fire fire_b q sense_slice
-xloadp q_b q vdda vdda sg13_lv_pmos w=2u l=0.5u ng=1 m=1
-xloadn q_b q 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-
+xloadp q_b q vdda vdda sg13_lv_pmos w=2u l=0.5u ng=1
+xloadn q_b q 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 .control
 save fuse vref q
 compose kinds values 0 0 0 1 1 1

@@ -154,7 +154,9 @@ Calibration at the corners (bench read):
 
 Block rows of the project (CI run): one slice makes no wrong decision against vref from 60 to
 900 mV at any corner and leaks 5.5 nA at fast. The weakest mux gate conducts 90 uS at slow. The
-sampled vref moves by at most 1.26 mV with the previous code. Ladder and mux leak 16.5 nA at fast.
+sampled vref moves by up to 6.6 mV (slow) and 3.9 mV (tt) with the previous code, against the
+project's 2 mV row, which is therefore unmet and pending (bench ladder with ten drawn slices on the bus,
+signoff sim at the three corners). Ladder and mux leak 16.5 nA at fast.
 The shift chain delivers its word at every corner with a phase gap of 1.08 ns at fast and 2.03 ns at
 slow. A broken replica (rb open, rb shorted, ri open) raises cal_fail at every corner.
 

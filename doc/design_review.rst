@@ -82,7 +82,9 @@ Plan review
        depends on how many slices read 0.
      - moderate
      - n1 and n2 are reset to vssa before every sample, and vref has 40 ns to settle.
-     - Bench window, with all ten slices on the bus; bench ladder, with a ten-slice load.
+     - Bench window, with all ten slices on the bus; bench ladder, with ten slices on the bus
+       (row vref_history). The part that depends on the previous code is 3.9 mV at tt and 6.6 mV at
+       slow, over the 2 mV of that row, so the fix is incomplete and the row is pending.
    * - DR-11
      - With taps at (k + 1)/32 the worst window is 45 mV, and 31 mV with a 3 sigma latch offset.
      - moderate

@@ -24,11 +24,16 @@ Reference path
 
 - **vref does not settle to 2 mV in 40 ns.** The ten sampling gates inject charge and the ten latch
   nodes, reset to vssa, take charge from the bus when sample rises. Both recover through the tap's
-  own ladder resistance (up to 16.5 kohm at slow), so the sampled vref sits 31 to 47 mV low with
-  the drawn slices, and 108 to 136 mV low on the overrange tap. The error depends on the code and
-  not on the previous code (1.2 to 1.4 mV of history), so calibration absorbs it and the window
-  bench shows the margin that is left. Not fixed. A lower-impedance ladder or a reference buffer
-  would remove it at a cost in current.
+  own ladder resistance (up to 16.5 kohm at slow). With the drawn slices on the bus the sampled vref
+  sits up to 35 mV (tt), 52 mV (slow) and 41 mV (fast) from its tap, and 108 to 136 mV low on the
+  overrange tap. Most of that depends on the code alone and calibration absorbs it, but part depends
+  on the previous code: 3.9 mV at tt and 6.6 mV at slow, against the project's 2 mV row. Not fixed;
+  the row stands in the pending list. A lower-impedance ladder or a reference buffer would remove
+  it at a cost in current. The window bench includes the effect and still leaves 89 mV at fast.
+- **Stale slice load in the ladder bench.** The bench first loaded the bus with a stand-in of ten
+  2u/2u gates and 20 fF, copied from the plan rather than from the drawn slice (0.3u/0.5u gates,
+  latch and buffers). It read 1.2 to 1.3 mV of history, which passed the row and hid the miss above.
+  Fix: the bench instantiates ten sense_slice cells.
 - **First mux too slow.** 1 um long gates with a PMOS twice the NMOS gave 66 mV of settling error
   and 3 mV of history. Cause: capacitance that adds no conductance at the low taps. Fix: 0.5 um
   gates, NMOS 4u and PMOS 2u.
