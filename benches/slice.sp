@@ -17,7 +17,7 @@ xbias vdda_bias 0 ibias bias_en bias_en_b pbias bias
 .subckt weak_pair vdda vssa pbias
 xweak1 drain pbias vdda vdda sg13_lv_pmos w=4u l=2u ng=1
 xweak2 drain pbias vdda vdda sg13_lv_pmos w=4u l=2u ng=1
-xfuse drain vssa vssa rsil w=0.5u l=13.52u b=0 m=1
+xfuse drain vssa vssa rsil w=0.5u l=13.52u b=0
 .ends
 xpair1 vdda 0 pbias weak_pair
 xpair2 vdda 0 pbias weak_pair
@@ -32,9 +32,9 @@ xpair9 vdda 0 pbias weak_pair
 * FUSE
 * Lengths at w=0.5u for 150, 200 and 300 ohm (rsil) and 15, 20 and 30 kohm (rhigh) at tt and 27 C.
 .if (blown == 1)
-xfuse fuse 0 0 rhigh w=0.5u l={fuse_length} b=0 m=1
+xfuse fuse 0 0 rhigh w=0.5u l={fuse_length} b=0
 .else
-xfuse fuse 0 0 rsil w=0.5u l={fuse_length} b=0 m=1
+xfuse fuse 0 0 rsil w=0.5u l={fuse_length} b=0
 .endif
 
 * REFERENCE
