@@ -10,6 +10,6 @@ xfuse5 fuse5 vssa vssa rsil w=1u l=20.55u
 xfuse6 fuse6 vssa vssa rsil w=1u l=20.55u
 xfuse7 fuse7 vssa vssa rsil w=1u l=20.55u
 .include harness.inc
-.param tstop=1.32u
+.param tstop=1.52u
 .include word.inc
 .end

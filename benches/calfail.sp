@@ -4,7 +4,7 @@ Lomtrim calibration with a broken replica
 * short (the contacts remain).
 .include pattern.inc
 .include harness.inc
-.param tstop=1.32u replica_case=1
+.param tstop=1.52u replica_case=1
 .csparam replica_case={replica_case}
 
 .control

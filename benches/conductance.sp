@@ -7,10 +7,10 @@ vhi hi 0 {vdd}
 
 * DEVICE UNDER TEST
 * Every input carries the swept level, so the only current is the one through the selected path.
-xmux vdda 0 tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap
+xmux vdda 0 vdda tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap
 + code0 code1 code2 code3 code0_b code1_b code2_b code3_b over over_b vref vref_mux
 
-* CODE 5, TREE SELECTED
+* CODE 5: TAP GATE OF t5 AND GROUP GATE OF group1
 rc0 hi code0 1.5k
 rc1 lo code1 1.5k
 rc2 hi code2 1.5k
@@ -28,14 +28,22 @@ vin tap 0 0
 vprobe tap vref 1m
 
 .control
-save tap vref vdda xmux.stage1_2 vprobe#branch
+save tap vref vdda xmux.group1 vprobe#branch
 dc vin 0 0.9 0.01
 
 let ipath = -i(vprobe)
-let g_gate = ipath / (v(tap) - v(xmux.stage1_2))
+let g_tap_gate = ipath / (v(tap) - v(xmux.group1))
+let g_group_gate = ipath / (v(xmux.group1) - v(vref))
 let g_path = ipath / (v(tap) - v(vref))
 
-let g_min_us = vecmin(g_gate) * 1e6
+let g_tap_us = vecmin(g_tap_gate) * 1e6
+let g_group_us = vecmin(g_group_gate) * 1e6
+let g_min_us = g_tap_us
+if g_group_us lt g_min_us
+  let g_min_us = g_group_us
+end
+print g_tap_us
+print g_group_us
 let r_max_kohm = 1e-3 / vecmin(g_path)
 let below_top_tap = v(tap) le 15.5 / 32 * v(vdda)
 let r_taps_kohm = vecmax(below_top_tap / g_path) * 1e-3

@@ -2,7 +2,7 @@
 * The including deck sets the fuses (fuse0..fuse7 to vssa), the expected word e0..e7 and tstop.
 .include ../spice/lomtrim.spice
 .param tclk=20n tedge=100p tpg=35.3n tpg_off=1 clk_pulses=1e6
-.param ripple_mvpp=0 ripple_phase=0 tstep=0.5n
+.param ripple_mvpp=0 ripple_phase=0 tstep=0.5n decode_word=1
 
 * SUPPLIES
 * Ripple sits on vdda and vssa in antiphase, each with ripple_mvpp peak to peak.
@@ -36,5 +36,5 @@ cvalid valid 0 10f
 ccal cal_fail 0 10f
 
 .tran {tstep} {tstop}
-.csparam tclk={tclk} tedge={tedge} vhalf={vdd/2} tstop={tstop}
+.csparam tclk={tclk} tedge={tedge} vhalf={vdd/2} tstop={tstop} decode_word={decode_word}
 .csparam e0={e0} e1={e1} e2={e2} e3={e3} e4={e4} e5={e5} e6={e6} e7={e7}

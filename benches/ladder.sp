@@ -1,13 +1,15 @@
 Reference path: ladder taps, vref settling and ladder current
 
 * SUPPLIES
-* The slices have their own supply, so i(vdda) is the ladder and mux alone.
+* The slices have their own supply, so i(vdda) is the ladder and mux alone. The predecoder sits
+* on its switched rail, as in the core.
 vdda vdda 0 {vdd}
 vslice vslice 0 {vdd}
+xrail vdda 0 en_b vdda_sw rail_gate
 
 * DEVICES UNDER TEST
 xladder vdda 0 en_b t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 tov ladder
-xmux vdda 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 tov
+xmux vdda 0 vdda_sw t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 tov
 + code0 code1 code2 code3 code0_b code1_b code2_b code3_b over over_b vref vref_mux
 
 * HEADER ENABLE
@@ -69,10 +71,10 @@ rover over_src over 1.5k
 rover_b over_b_src over_b 1.5k
 
 * SLICE TIMING
-* rst is high from 10 ns before to 10 ns after each code change, sample from 20 to 40 ns after it.
+* rst is high from 10 ns before to 10 ns after each code change, sample from 20 to 60 ns after it.
 vrst rst_src 0 pulse({vdd} 0 110n 100p 100p 59.9n 80n)
-vsample sample_src 0 pulse(0 {vdd} 120n 100p 100p 19.9n 80n)
-vsample_b sample_b_src 0 pulse({vdd} 0 120n 100p 100p 19.9n 80n)
+vsample sample_src 0 pulse(0 {vdd} 120n 100p 100p 39.9n 80n)
+vsample_b sample_b_src 0 pulse({vdd} 0 120n 100p 100p 39.9n 80n)
 rrst rst_src rst 1.5k
 rsample sample_src sample 1.5k
 rsample_b sample_b_src sample_b 1.5k
@@ -140,7 +142,7 @@ alter ven dc = 0
 
 * CODE SEQUENCE
 * Code 16 stands for tov. vref is read on a 0.5 ns grid, at the end of the sample window
-* (40 ns after the code change) and just before the next change (75 ns).
+* (60 ns after the code change) and just before the next change (75 ns).
 save vref
 tran 0.5n 2020n
 linearize v(vref)
@@ -152,7 +154,7 @@ let n = 0
 while n < steps
   let k = op1.codes[n]
   let t_change = 100n + n * 80n
-  let i_sample = floor((t_change + 40n) / 0.5n + 0.5)
+  let i_sample = floor((t_change + 60n) / 0.5n + 0.5)
   let i_end = floor((t_change + 75n) / 0.5n + 0.5)
   let sampled[n] = v(vref)[i_sample]
   let settle[n] = abs(sampled[n] - op1.taps[k])

@@ -1,14 +1,28 @@
 Sense slice input-referred offset, trip point found by bisection
-.param vfuse=0.25 vref=0.25
+* level 0 holds vref at the vref parameter. level 1 first finds the blown replica's node at this
+* corner (20 kohm of rhigh on its weak pair), where the rb decisions fall, and bisects there.
+.param vfuse=0.25 vref=0.25 level=0
 .csparam vdd={vdd}
 .csparam vref_level={vref}
+.csparam level={level}
 
-* SUPPLY AND BIAS, DISABLED
+* SUPPLY AND BIAS
 vdda vdda 0 {vdd}
 iref vdda nref 10u
 xmref nref nref 0 0 sg13_lv_nmos w=4u l=8u ng=1
 xmsink ibias nref 0 0 sg13_lv_nmos w=4u l=8u ng=1
 xbias vdda 0 ibias bias_en bias_en_b pbias bias
+
+* BLOWN REPLICA
+* Its own bias and weak pair, enabled only for the operating point that finds the rb level.
+.param replica_on=0
+xbias_rb vdda 0 ibias_rb rb_en rb_en_b pbias_rb bias
+xmsink_rb ibias_rb nref 0 0 sg13_lv_nmos w=4u l=8u ng=1
+vrb_en rb_en 0 {replica_on*vdd}
+vrb_en_b rb_en_b 0 {vdd-replica_on*vdd}
+xweak1_rb rb pbias_rb vdda vdda sg13_lv_pmos w=4u l=2u ng=1
+xweak2_rb rb pbias_rb vdda vdda sg13_lv_pmos w=4u l=2u ng=1
+xfuse_rb rb 0 0 rhigh w=1u l=13.42u
 
 * FUSE SIDE AND REFERENCE
 vfuse fuse_source 0 {vfuse}
@@ -18,7 +32,8 @@ rvref vref_source vref 10k
 cvref vref 0 5f
 
 * CONTROLS
-* One decision: rst falls at 10 ns, sample is high from 20 to 40 ns, fire rises at 50 ns and q is read 20 ns later.
+* One decision as the controller runs it: rst falls at 10 ns, sample is high from 20 to 60 ns,
+* fire rises at 70 ns and q is read 20 ns later.
 vbe be_source 0 0
 rbe be_source bias_en 1.5k
 vbeb beb_source 0 {vdd}
@@ -27,13 +42,13 @@ vsettle settle_source 0 {vdd}
 rsettle settle_source settle_b 1.5k
 vrst rst_source 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
 rrst rst_source rst 1.5k
-vsample sample_source 0 pwl(0 0 20n 0 20.1n {vdd} 40n {vdd} 40.1n 0)
+vsample sample_source 0 pwl(0 0 20n 0 20.1n {vdd} 60n {vdd} 60.1n 0)
 rsample sample_source sample 1.5k
-vsampleb sampleb_source 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 40n 0 40.1n {vdd})
+vsampleb sampleb_source 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 60n 0 60.1n {vdd})
 rsampleb sampleb_source sample_b 1.5k
-vfire fire_source 0 pwl(0 0 50n 0 50.1n {vdd})
+vfire fire_source 0 pwl(0 0 70n 0 70.1n {vdd})
 rfire fire_source fire 1.5k
-vfireb fireb_source 0 pwl(0 {vdd} 50n {vdd} 50.1n 0)
+vfireb fireb_source 0 pwl(0 {vdd} 70n {vdd} 70.1n 0)
 rfireb fireb_source fire_b 1.5k
 
 * SLICE AND THE NEXT STAGE
@@ -42,18 +57,55 @@ xloadp q_b q vdda vdda sg13_lv_pmos w=2u l=0.5u ng=1
 xloadn q_b q 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 .control
 save q
+* Vectors made before the first analysis live in the constant plot and keep their values across runs.
+let center = vref_level
+let low = 0
+let high = 0
+let low_right = 0
+let high_right = 0
+let ends_right = 0
+let middle = 0
+let step = 0
+
+* LEVEL
+if level eq 1
+  alterparam replica_on = 1
+  reset
+  op
+  let center = v(rb)
+  let rb_mv = center * 1000
+  echo "rb_level_mv = $&rb_mv"
+  alterparam replica_on = 0
+end
+alterparam vref = $&center
+
+* ENDS
+* The fuse side 64 mV below the reference must read 0 and 64 mV above it 1, or the latch is
+* stuck or inverted and no offset is printed.
+let low = center - 0.064
+let high = center + 0.064
+alterparam vfuse = $&low
+reset
+tran 50p 90n
+meas tran q_low find v(q) at=89.9n
+let low_right = q_low lt vdd / 10
+alterparam vfuse = $&high
+reset
+tran 50p 90n
+meas tran q_high find v(q) at=89.9n
+let high_right = q_high gt vdd * 0.9
+let ends_right = low_right and high_right
+echo "ends_right = $&ends_right"
 
 * BISECTION
 * Eight steps over 128 mV leave a 0.5 mV interval. q = 1 means the fuse side is above the trip point.
-let low = vref_level - 0.064
-let high = vref_level + 0.064
 let step = 0
 while step < 8
   let middle = (low + high) / 2
   alterparam vfuse = $&middle
   reset
-  tran 50p 70n
-  meas tran q_end find v(q) at=69.9n
+  tran 50p 90n
+  meas tran q_end find v(q) at=89.9n
   if q_end gt vdd / 2
     let high = middle
   else
@@ -62,7 +114,9 @@ while step < 8
   let step = step + 1
 end
 
-let offset_mv = ((low + high) / 2 - vref_level) * 1000
-echo "offset_mv = $&offset_mv"
+if ends_right
+  let offset_mv = ((low + high) / 2 - center) * 1000
+  echo "offset_mv = $&offset_mv"
+end
 .endc
 .end

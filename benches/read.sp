@@ -1,6 +1,6 @@
 Lomtrim power-up read of the test pattern
 .include pattern.inc
 .include harness.inc
-.param tstop=1.32u
+.param tstop=1.52u
 .include word.inc
 .end

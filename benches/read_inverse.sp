@@ -11,6 +11,6 @@ xfuse5 fuse5 vssa vssa rhigh w=1u l=20.19u
 xfuse6 fuse6 vssa vssa rhigh w=1u l=10.04u
 xfuse7 fuse7 vssa vssa rsil w=1u l=20.55u
 .include harness.inc
-.param tstop=1.32u
+.param tstop=1.52u
 .include word.inc
 .end

@@ -4,6 +4,6 @@ Lomtrim read of the test pattern with supply and ground ripple
 * runs once a deck, so the opposite polarity of each phase is a run of its own (phase + 180).
 .include pattern.inc
 .include harness.inc
-.param tclk=20.625n tstop=1.38u ripple_mvpp=80 ripple_phase=0
+.param tclk=20.625n tstop=1.58u ripple_mvpp=80 ripple_phase=0
 .include word.inc
 .end

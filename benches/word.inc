@@ -3,6 +3,10 @@
 save v(pg) v(sen) v(sout) v(valid) v(cal_fail) i(vsup_a)
 save v(xdut.sample) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.q_ri) v(xdut.q_rb)
 save v(xdut.xcore.vref) v(fuse0) v(fuse1) v(fuse2) v(fuse3) v(fuse4) v(fuse5) v(fuse6) v(fuse7) v(vssa)
+save v(xdut.xcore.q0) v(xdut.xcore.q1) v(xdut.xcore.q2) v(xdut.xcore.q3) v(xdut.xcore.q4)
++ v(xdut.xcore.q5) v(xdut.xcore.q6) v(xdut.xcore.q7)
+save v(xdut.xcore.t1) v(xdut.xcore.t2) v(xdut.xcore.t3) v(xdut.xcore.t4) v(xdut.xcore.t5)
++ v(xdut.xcore.t6) v(xdut.xcore.t7) v(xdut.xcore.t8) v(xdut.xcore.t9)
 run
 
 * CALIBRATION CODES
@@ -78,10 +82,62 @@ end
 let window_mv = 1e3*window
 print c_ri c_rb vref_code window_mv
 
+* ONE-CODE SLIP
+* The same nodes against the settled tap one code above the read code, where a calibration that
+* slipped by one code would put vref. The read code is at most 7 (c_rb at most 15).
+let above = vref_code + 1
+set tap_above = xdut.xcore.t$&above
+meas tran tap_slip find v($tap_above) at=$&t_read
+let slip = 1
+let k = 0
+while k lt 8
+  let margin = (2*expected[k] - 1)*(nodes[k] - tap_slip)
+  if margin lt slip
+    let slip = margin
+  end
+  let k = k + 1
+end
+let window_slip_mv = 1e3*slip
+print window_slip_mv
+
+* READ DECISION
+* q of every slice when the controller captures it, 1.5 cycles after the read sample closes.
+let t_q_read = stamps[10] + 1.5*tclk - 1n
+meas tran q0 find v(xdut.xcore.q0) at=$&t_q_read
+meas tran q1 find v(xdut.xcore.q1) at=$&t_q_read
+meas tran q2 find v(xdut.xcore.q2) at=$&t_q_read
+meas tran q3 find v(xdut.xcore.q3) at=$&t_q_read
+meas tran q4 find v(xdut.xcore.q4) at=$&t_q_read
+meas tran q5 find v(xdut.xcore.q5) at=$&t_q_read
+meas tran q6 find v(xdut.xcore.q6) at=$&t_q_read
+meas tran q7 find v(xdut.xcore.q7) at=$&t_q_read
+meas tran q8 find v(xdut.q_ri) at=$&t_q_read
+meas tran q9 find v(xdut.q_rb) at=$&t_q_read
+let read_levels = vector(10)
+let read_levels[0] = q0
+let read_levels[1] = q1
+let read_levels[2] = q2
+let read_levels[3] = q3
+let read_levels[4] = q4
+let read_levels[5] = q5
+let read_levels[6] = q6
+let read_levels[7] = q7
+let read_levels[8] = q8
+let read_levels[9] = q9
+let read_errors = 0
+let k = 0
+while k lt 10
+  if (read_levels[k] gt vhalf) ne expected[k]
+    let read_errors = read_errors + 1
+  end
+  let k = k + 1
+end
+print read_errors
+
 * WORD
 * Decoded as the trim bank does: sout at each rising clk edge while sen is high.
 * No figure is printed unless exactly ten bits arrive and valid rises.
-if tstop gt 1.2u
+if decode_word
   meas tran t_valid when v(valid)=$&vhalf rise=1
   let edges = 0
   let errors = 0

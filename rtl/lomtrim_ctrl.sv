@@ -13,27 +13,29 @@ module lomtrim_ctrl (
     output logic [3:0] code,
     output logic       over,
     output logic       sample,
-    output logic       rst,
+    output logic       rst_b,     // latch nodes released, low resets them
     output logic       fire,
     output logic       load,
     output logic       shift_en,
-    output logic       clr,
+    output logic       clr_b,     // shift chain released, low clears it
     output logic       sen,
     output logic       valid,
     output logic       cal_fail
 );
 
     // SEQUENCE STEPS
-    // Step 0 covers the synchroniser. Decisions take four steps each from
+    // Step 0 covers the synchroniser. Decisions take five steps each from
     // SEARCH_FIRST on: four against ri, four against rb, overrange, read.
-    localparam logic [5:0] SETTLE_FIRST  = 6'd1;
-    localparam logic [5:0] SETTLE_LAST   = 6'd4;
-    localparam logic [5:0] SEARCH_FIRST  = 6'd9;
-    localparam logic [5:0] READ_LAST     = 6'd48;
-    localparam logic [5:0] LOAD_STEP     = 6'd49;
-    localparam logic [5:0] SHIFT_FIRST   = 6'd50;
-    localparam logic [5:0] SHIFT_LAST    = 6'd58;
-    localparam logic [5:0] DONE_STEP     = 6'd60;
+    localparam logic [6:0] SETTLE_FIRST  = 7'd1;
+    localparam logic [6:0] SETTLE_LAST   = 7'd4;
+    localparam logic [6:0] SEARCH_FIRST  = 7'd9;
+    localparam logic [6:0] READ_LAST     = 7'd58;
+    localparam logic [6:0] LOAD_STEP     = 7'd59;
+    localparam logic [6:0] SHIFT_FIRST   = 7'd60;
+    localparam logic [6:0] SHIFT_LAST    = 7'd68;
+    localparam logic [6:0] DONE_STEP     = 7'd70;
+
+    localparam logic [2:0] LAST_PHASE    = 3'd4;
 
     localparam logic [3:0] FIRST_RB      = 4'd4;
     localparam logic [3:0] OVERRANGE     = 4'd8;
@@ -57,37 +59,56 @@ module lomtrim_ctrl (
         end
 
     // STEP COUNTER
-    logic [5:0] step;
-    logic [5:0] step_next;
+    logic [6:0] step;
+    logic [6:0] step_next;
 
     always_comb
         if (!pg_sync)
-            step_next = 6'd0;
+            step_next = 7'd0;
         else if (step == DONE_STEP)
             step_next = DONE_STEP;
         else
-            step_next = step + 6'd1;
+            step_next = step + 7'd1;
 
     always_ff @(posedge clk or negedge pg)
         if (!pg)
-            step <= 6'd0;
+            step <= 7'd0;
         else
             step <= step_next;
 
-    // DECISION DECODE
+    // DECISION PHASE AND INDEX
     // Rising-edge flops decode the step they enter, falling-edge flops the
     // step they sit in.
-    logic [5:0] offset_next, offset_now;
     logic       decision_next, decision_now;
-    logic [3:0] index_next;
+    logic [2:0] phase, phase_next;
+    logic [3:0] index, index_next;
     logic       trial_edge;
 
-    assign offset_next   = step_next - SEARCH_FIRST;
-    assign offset_now    = step - SEARCH_FIRST;
     assign decision_next = step_next >= SEARCH_FIRST && step_next <= READ_LAST;
     assign decision_now  = step >= SEARCH_FIRST && step <= READ_LAST;
-    assign index_next    = offset_next[5:2];
-    assign trial_edge    = decision_next && offset_next[1:0] == 2'd0;
+
+    always_comb
+        if (!decision_now) begin
+            phase_next = 3'd0;
+            index_next = 4'd0;
+        end else if (phase == LAST_PHASE) begin
+            phase_next = 3'd0;
+            index_next = index + 4'd1;
+        end else begin
+            phase_next = phase + 3'd1;
+            index_next = index;
+        end
+
+    always_ff @(posedge clk or negedge pg)
+        if (!pg) begin
+            phase <= 3'd0;
+            index <= 4'd0;
+        end else begin
+            phase <= phase_next;
+            index <= index_next;
+        end
+
+    assign trial_edge = decision_next && phase_next == 3'd0;
 
     // REPLICA CAPTURE
     // One flop per input on the falling edge, and nothing else reads q_ri or
@@ -104,22 +125,24 @@ module lomtrim_ctrl (
         end
 
     // LATCH CONTROL
+    // vref settles from the code edge for three cycles, sample is high for
+    // the last two, and fire rises half a cycle after sample falls.
     always_ff @(negedge clk or negedge pg)
         if (!pg) begin
-            rst  <= 1'b1;
-            fire <= 1'b0;
+            rst_b <= 1'b0;
+            fire  <= 1'b0;
         end else if (step > SHIFT_LAST) begin
-            rst  <= 1'b1;
-            fire <= 1'b0;
+            rst_b <= 1'b0;
+            fire  <= 1'b0;
         end else if (decision_now) begin
-            case (offset_now[1:0])
-                2'd0: rst <= 1'b0;
-                2'd2: fire <= 1'b1;
-                2'd3:
+            case (phase)
+                3'd0: rst_b <= 1'b1;
+                3'd3: fire <= 1'b1;
+                LAST_PHASE:
                     // The latches keep the read result for the load.
                     if (step != READ_LAST) begin
-                        rst  <= 1'b1;
-                        fire <= 1'b0;
+                        rst_b <= 1'b0;
+                        fire  <= 1'b0;
                     end
                 default: ;
             endcase
@@ -197,16 +220,16 @@ module lomtrim_ctrl (
             sample   <= 1'b0;
             load     <= 1'b0;
             shift_en <= 1'b0;
-            clr      <= 1'b1;
+            clr_b    <= 1'b0;
             sen      <= 1'b0;
             valid    <= 1'b0;
         end else begin
             bias_en  <= step_next >= SETTLE_FIRST && step_next <= READ_LAST;
             settle   <= step_next >= SETTLE_FIRST && step_next <= SETTLE_LAST;
-            sample   <= decision_next && offset_next[1:0] == 2'd1;
+            sample   <= decision_next && (phase_next == 3'd1 || phase_next == 3'd2);
             load     <= step_next == LOAD_STEP;
             shift_en <= shifting;
-            clr      <= !(step_next == LOAD_STEP || shifting);
+            clr_b    <= step_next == LOAD_STEP || shifting;
             sen      <= step_next == LOAD_STEP || shifting;
             valid    <= step_next == DONE_STEP;
         end

@@ -10,8 +10,8 @@ module lomtrim_ctrl_cosim (
 
     // The shim maps the first node of each d_cosim list to the vector's MSB.
     wire       clk, pg_in, pg, q_ri, q_rb;
-    wire       bias_en, settle, over, sample, rst, fire;
-    wire       load, shift_en, clr, sen, valid, cal_fail;
+    wire       bias_en, settle, over, sample, rst_b, fire;
+    wire       load, shift_en, clr_b, sen, valid, cal_fail;
     wire [3:0] code;
 
     assign {clk, pg_in, q_ri, q_rb} = digital_in;
@@ -23,7 +23,7 @@ module lomtrim_ctrl_cosim (
     assign #0.001 pg = pg_in;
 
     assign digital_out = {bias_en, settle, code[0], code[1], code[2], code[3],
-                          over, sample, rst, fire, load, shift_en, clr, sen,
+                          over, sample, rst_b, fire, load, shift_en, clr_b, sen,
                           valid, cal_fail};
 
     lomtrim_ctrl controller (
@@ -36,11 +36,11 @@ module lomtrim_ctrl_cosim (
         .code     (code),
         .over     (over),
         .sample   (sample),
-        .rst      (rst),
+        .rst_b    (rst_b),
         .fire     (fire),
         .load     (load),
         .shift_en (shift_en),
-        .clr      (clr),
+        .clr_b    (clr_b),
         .sen      (sen),
         .valid    (valid),
         .cal_fail (cal_fail)

@@ -1,10 +1,10 @@
 * Lomtrim analog core: ten sense slices, replica fuses, ladder, mux, shift chain and control buffers
 .subckt lomtrim_core vdda vssa ibias clk pg fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 fuse6 fuse7 sout q_ri q_rb
-+ bias_en_i settle_i code0_i code1_i code2_i code3_i over_i sample_i rst_i fire_i load_i shift_en_i clr_i
++ bias_en_i settle_i code0_i code1_i code2_i code3_i over_i sample_i rst_b_i fire_i load_i shift_en_i clr_b_i
 
 * CONTROL BUFFERS
-* The code and over buffers sit on a rail that is switched off in power-down, so that no mux gate
-* holds the supply across its oxide while the bias is off.
+* The code and over buffers and the mux predecoder sit on a rail that is switched off in
+* power-down, so that no mux gate holds the supply across its oxide while the bias is off.
 xrail vdda vssa bias_en_b vdda_code rail_gate
 xbuf_bias vdda vssa bias_en_i bias_en bias_en_b ctrl_buf
 xbuf_settle vdda vssa settle_i settle settle_b ctrl_buf
@@ -14,16 +14,16 @@ xbuf_code2 vdda_code vssa code2_i code2 code2_b ctrl_buf
 xbuf_code3 vdda_code vssa code3_i code3 code3_b ctrl_buf
 xbuf_over vdda_code vssa over_i over over_b ctrl_buf
 xbuf_sample vdda vssa sample_i sample sample_b ctrl_buf
-xbuf_rst vdda vssa rst_i rst rst_b ctrl_buf
+xbuf_rst vdda vssa rst_b_i rst_b rst ctrl_buf
 xbuf_fire vdda vssa fire_i fire fire_b ctrl_buf
 xbuf_load vdda vssa load_i load load_b ctrl_buf
 xbuf_shift vdda vssa shift_en_i shift_en shift_en_b ctrl_buf
-xbuf_clr vdda vssa clr_i clr clr_b ctrl_buf
+xbuf_clr vdda vssa clr_b_i clr_b clr ctrl_buf
 
 * BIAS AND REFERENCE
 xbias vdda vssa ibias bias_en bias_en_b pbias bias
 xladder vdda vssa bias_en_b t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 tov ladder
-xmux vdda vssa t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 tov
+xmux vdda vssa vdda_code t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 tov
 + code0 code1 code2 code3 code0_b code1_b code2_b code3_b over over_b vref vref_mux
 
 * SENSE SLICES

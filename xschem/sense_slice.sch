@@ -82,22 +82,28 @@ C {devices/lab_pin.sym} 1220 -330 0 1 {name=l45 sig_type=std_logic lab=head}
 C {devices/lab_pin.sym} 1180 -300 0 0 {name=l46 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 1220 -270 0 1 {name=l47 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 1220 -300 0 1 {name=l48 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=Mlatch_n1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=Mlatch_n1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l49 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l50 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 1220 30 0 1 {name=l51 sig_type=std_logic lab=foot}
+C {devices/lab_pin.sym} 1220 30 0 1 {name=l51 sig_type=std_logic lab=foot1}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l52 sig_type=std_logic lab=vssa}
-T {Takes over at high common mode} 1290 -25 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=Mlatch_n2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Takes over at high common mode, where 1u/0.5u gave 7.2 mV sigma at slow. WL of 2 um2 gives 3.7 mV} 1290 -25 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=Mlatch_n2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 170 0 1 {name=l53 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l54 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 1220 230 0 1 {name=l55 sig_type=std_logic lab=foot}
+C {devices/lab_pin.sym} 1220 230 0 1 {name=l55 sig_type=std_logic lab=foot2}
 C {devices/lab_pin.sym} 1220 200 0 1 {name=l56 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=Mfoot l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 470 0 1 {name=l57 sig_type=std_logic lab=foot}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=Mfoot1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 470 0 1 {name=l57 sig_type=std_logic lab=foot1}
 C {devices/lab_pin.sym} 1180 500 0 0 {name=l58 sig_type=std_logic lab=fire}
 C {devices/lab_pin.sym} 1220 530 0 1 {name=l59 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 1220 500 0 1 {name=l60 sig_type=std_logic lab=vssa}
+T {One foot for each side. A shared foot joins n1 and n2 through the pair while they sample, and at fast its leakage moved vref by 1 mV with the data} 1290 475 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 700 0 0 {name=Mfoot2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 670 0 1 {name=l160 sig_type=std_logic lab=foot2}
+C {devices/lab_pin.sym} 1180 700 0 0 {name=l161 sig_type=std_logic lab=fire}
+C {devices/lab_pin.sym} 1220 730 0 1 {name=l162 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1220 700 0 1 {name=l163 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -800 0 0 {name=Mbuf1_p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -830 0 1 {name=l61 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 2380 -800 0 0 {name=l62 sig_type=std_logic lab=n1}

@@ -5,7 +5,7 @@
 module ctrl_tb;
 
     localparam real PERIOD = 20.0;
-    localparam int  PG_TO_VALID = 62;
+    localparam int  PG_TO_VALID = 72;
     localparam int  DECISIONS = 10;
     localparam int  TIMEOUT_CYCLES = 100;
     localparam logic [9:0] PATTERN = 10'b10_0110_1101;   // rb ri d7 ... d0
@@ -15,13 +15,13 @@ module ctrl_tb;
     logic       pg;
     logic       q_ri = 1'b0;
     logic       q_rb = 1'b0;
-    logic       bias_en, settle, over, sample, rst, fire;
-    logic       load, shift_en, clr, sen, valid, cal_fail;
+    logic       bias_en, settle, over, sample, rst_b, fire;
+    logic       load, shift_en, clr_b, sen, valid, cal_fail;
     logic [3:0] code;
 
     lomtrim_ctrl dut (
         .clk, .pg, .q_ri, .q_rb, .bias_en, .settle, .code, .over, .sample,
-        .rst, .fire, .load, .shift_en, .clr, .sen, .valid, .cal_fail
+        .rst_b, .fire, .load, .shift_en, .clr_b, .sen, .valid, .cal_fail
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -35,8 +35,8 @@ module ctrl_tb;
 
     function automatic bit powered_down();
         return bias_en === 1'b0 && settle === 1'b0 && code === 4'd0 && over === 1'b0
-            && sample === 1'b0 && rst === 1'b1 && fire === 1'b0 && load === 1'b0
-            && shift_en === 1'b0 && clr === 1'b1 && sen === 1'b0 && valid === 1'b0
+            && sample === 1'b0 && rst_b === 1'b0 && fire === 1'b0 && load === 1'b0
+            && shift_en === 1'b0 && clr_b === 1'b0 && sen === 1'b0 && valid === 1'b0
             && cal_fail === 1'b0;
     endfunction
 
@@ -66,7 +66,7 @@ module ctrl_tb;
         end
     end
 
-    always @(negedge fire or posedge rst or negedge pg) begin
+    always @(negedge fire or negedge rst_b or negedge pg) begin
         #0.3;
         q_ri = 1'b0;
         q_rb = 1'b0;
@@ -80,7 +80,7 @@ module ctrl_tb;
     logic       trial_over [DECISIONS];
     logic       answer_ri [DECISIONS];
     logic       answer_rb [DECISIONS];
-    realtime    t_code, t_rst_rise, t_rst_fall, t_sample_fall, t_fire_rise;
+    realtime    t_code, t_rst_rise, t_rst_fall, t_sample_rise, t_sample_fall, t_fire_rise;
     logic [9:0] chain, word;
     int         word_bits;
 
@@ -117,12 +117,12 @@ module ctrl_tb;
         if (load && load_edge < 0) load_edge = edges;
         if (!sen && load_edge >= 0 && sen_off_edge < 0) sen_off_edge = edges;
         if (valid && valid_edge < 0) valid_edge = edges;
-        if (clr !== !(load || shift_en)) fail("clr is not the complement of load or shift_en");
+        if (clr_b !== (load || shift_en)) fail("clr_b does not follow load or shift_en");
     end
 
     always @(negedge clk) if (pg) begin
         #1;
-        if (clr !== !(load || shift_en)) fail("clr is not the complement of load or shift_en");
+        if (clr_b !== (load || shift_en)) fail("clr_b does not follow load or shift_en");
     end
 
     // SHIFT CHAIN AND TRIM BANK
@@ -132,33 +132,35 @@ module ctrl_tb;
         else if (shift_en) begin
             chain = {1'b0, chain[9:1]};
             shifts++;
-        end else if (clr) chain = 10'd0;
+        end else if (!clr_b) chain = 10'd0;
     end
 
     // DECISION TIMING
     always @(code or over) t_code = $realtime;
-    always @(posedge rst) t_rst_rise = $realtime;
-    always @(negedge rst) t_rst_fall = $realtime;
+    always @(negedge rst_b) t_rst_rise = $realtime;
+    always @(posedge rst_b) t_rst_fall = $realtime;
 
     always @(posedge sample) if (pg) begin
         if (decision < DECISIONS) begin
             trial[decision] = code;
             trial_over[decision] = over;
         end
-        if (rst !== 1'b0 || fire !== 1'b0) fail("sample rose with rst or fire high");
+        t_sample_rise = $realtime;
+        if (rst_b !== 1'b1 || fire !== 1'b0) fail("sample rose with the latch reset or fired");
         if ($realtime - t_rst_fall != PERIOD / 2) fail("rst did not fall half a cycle before sample");
         if ($realtime - t_rst_rise < PERIOD) fail("rst was not high from a cycle before sample");
     end
 
     always @(negedge sample) if (pg) begin
         t_sample_fall = $realtime;
-        if ($realtime - t_code < 2 * PERIOD) fail("vref had less than 40 ns before sample fell");
+        if ($realtime - t_code < 3 * PERIOD) fail("vref had less than 60 ns before sample fell");
+        if ($realtime - t_sample_rise != 2 * PERIOD) fail("sample was not high for two cycles");
     end
 
     always @(posedge fire) if (pg) begin
         t_fire_rise = $realtime;
         if ($realtime - t_sample_fall != PERIOD / 2) fail("fire did not rise half a cycle after sample fell");
-        if (rst !== 1'b0) fail("fire rose with rst high");
+        if (rst_b !== 1'b1) fail("fire rose with the latch reset");
         #5;
         if (decision < DECISIONS) begin
             answer_ri[decision] = q_ri;
@@ -218,7 +220,7 @@ module ctrl_tb;
         if (settle_edge != 3) fail($sformatf("%s: settle after %0d edges", name, settle_edge));
         if (settle_cycles != 4) fail($sformatf("%s: settle for %0d cycles", name, settle_cycles));
         if (first_sample_edge - settle_edge != 9) fail($sformatf("%s: first sample %0d cycles after settle", name, first_sample_edge - settle_edge));
-        if (bias_cycles != 48) fail($sformatf("%s: bias_en for %0d cycles", name, bias_cycles));
+        if (bias_cycles != 58) fail($sformatf("%s: bias_en for %0d cycles", name, bias_cycles));
         if (load_cycles != 1 || load_edge != bias_off_edge) fail($sformatf("%s: load for %0d cycles", name, load_cycles));
         if (sen_edges != 10) fail($sformatf("%s: sen high at %0d rising edges", name, sen_edges));
         if (shift_cycles != 9 || shifts != 9) fail($sformatf("%s: %0d shift cycles and %0d shifts", name, shift_cycles, shifts));
@@ -247,7 +249,7 @@ module ctrl_tb;
         if (valid !== 1'b1) fail($sformatf("%s: valid low", name));
         if (cal_fail !== expected_fail) fail($sformatf("%s: cal_fail %b", name, cal_fail));
         if (bias_en !== 1'b0 || settle !== 1'b0 || code !== 4'd0 || over !== 1'b0 || sample !== 1'b0
-            || rst !== 1'b1 || fire !== 1'b0 || load !== 1'b0 || shift_en !== 1'b0 || clr !== 1'b1
+            || rst_b !== 1'b0 || fire !== 1'b0 || load !== 1'b0 || shift_en !== 1'b0 || clr_b !== 1'b0
             || sen !== 1'b0)
             fail($sformatf("%s: done state not at the rails", name));
 
@@ -279,7 +281,7 @@ module ctrl_tb;
     endtask
 
     // CASES
-    int drop_edges [19] = '{1, 2, 3, 5, 8, 11, 12, 14, 27, 43, 46, 48, 50, 51, 55, 60, 61, 62, 70};
+    int drop_edges [22] = '{1, 2, 3, 5, 8, 11, 12, 13, 14, 27, 43, 56, 58, 60, 61, 65, 70, 71, 72, 73, 80, 90};
 
     initial begin
         pg = 1'b0;

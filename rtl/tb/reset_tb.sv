@@ -10,13 +10,13 @@ module reset_tb;
     logic       pg;           // unknown until the supply comes up
     logic       q_ri = 1'b0;
     logic       q_rb;
-    logic       bias_en, settle, over, sample, rst, fire;
-    logic       load, shift_en, clr, sen, valid, cal_fail;
+    logic       bias_en, settle, over, sample, rst_b, fire;
+    logic       load, shift_en, clr_b, sen, valid, cal_fail;
     logic [3:0] code;
 
     lomtrim_ctrl dut (
         .clk, .pg, .q_ri, .q_rb, .bias_en, .settle, .code, .over, .sample,
-        .rst, .fire, .load, .shift_en, .clr, .sen, .valid, .cal_fail
+        .rst_b, .fire, .load, .shift_en, .clr_b, .sen, .valid, .cal_fail
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -30,7 +30,7 @@ module reset_tb;
 
     task automatic check(input string when);
         logic [15:0] outputs;
-        outputs = {bias_en, settle, code, over, sample, rst, fire, load, shift_en, clr, sen,
+        outputs = {bias_en, settle, code, over, sample, rst_b, fire, load, shift_en, clr_b, sen,
                    valid, cal_fail};
         checks++;
         for (int i = 0; i < 16; i++)
@@ -62,7 +62,7 @@ module reset_tb;
         check_edges(6, "after pg fell");
 
         #2 pg = 1'b1;
-        check_edges(61, "after pg rose again");
+        check_edges(71, "after pg rose again");
         #13 pg = 1'b0;
         #0.1 check("as pg fell during the read");
         check_edges(6, "after pg fell during the read");
