@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := bias sense_slice ladder vref_mux phase_gen shift_stage ctrl_buf rail_gate
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlists cosim test read clean
+.PHONY: all netlists cosim test read clean crossings ripple-sweep
 
 all: netlists cosim
 
@@ -39,3 +39,21 @@ test: all
 # One power-up read of the test pattern at typical.
 read: all
 	signoff sim signoff/lomtrim.toml read --corner tt
+
+# LONGER SWEEPS
+# Outside CI. Each prints its rows and leaves spec/values.csv in its folder; a missed row does not
+# stop the other sweep, and the target fails if either missed.
+CROSSINGS := ss_hot,ff_low,ff_cold,ss_bcs,ff_wcs,sf_cold,fs_cold,sf_hot,fs_hot
+RIPPLE_PHASES := 0,30,60,90,120,150,180,210,240,270,300,330
+
+crossings: all
+	@status=0; \
+	signoff sim crossings/lomtrim_crossings.toml slice offset ladder conductance shift read \
+	    --corner $(CROSSINGS) --out build/crossings/blocks || status=1; \
+	signoff sim signoff/lomtrim.toml window --corner fast --at vdd=1.08,1.11,1.14,1.17,1.2,1.23,1.26,1.29,1.32 \
+	    --out build/crossings/supply || status=1; \
+	exit $$status
+
+ripple-sweep: all
+	signoff sim signoff/lomtrim.toml ripple --corner fast --at ripple_mvpp=80,150 \
+	    --at ripple_phase=$(RIPPLE_PHASES) --out build/ripple_sweep

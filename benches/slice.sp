@@ -40,28 +40,28 @@ xfuse fuse 0 0 rsil w=0.5u l={fuse_length} b=0
 * REFERENCE
 * The ladder comes up with the bias, and each decision sets its level on the rising edge after N0.
 * The last level is the top of the range that the sampling gates must pass.
-vvref vref_source 0 pwl(0 0 40n 0 40.1n {level0} 300n {level0} 300.1n {level1} 380n {level1} 380.1n {level2} 460n {level2} 460.1n {level3})
+vvref vref_source 0 pwl(0 0 40n 0 40.1n {level0} 320n {level0} 320.1n {level1} 420n {level1} 420.1n {level2} 520n {level2} 520.1n {level3})
 rvref vref_source vref 10k
 cvref vref 0 5f
 
 * CONTROLS
-* Settle from 40 to 120 ns, release to 210 ns, then four decisions of 80 ns from N0 = 210 ns.
-* In each, rst is high from N0 for 20 ns, sample from 30 to 50 ns, fire from 60 to 80 ns.
+* Settle from 40 to 120 ns, release to 210 ns, then four decisions of 100 ns from N0 = 210 ns.
+* In each, rst is high from N0 for 20 ns, sample from 30 to 70 ns, fire from 80 to 100 ns.
 vbe be_source 0 pulse(0 {vdd} 40n 100p 100p 1u 2u)
 rbe be_source bias_en 1.5k
 vbeb beb_source 0 pulse({vdd} 0 40n 100p 100p 1u 2u)
 rbeb beb_source bias_en_b 1.5k
 vsettle settle_source 0 pulse({vdd} 0 40n 100p 100p 80n 2u)
 rsettle settle_source settle_b 1.5k
-vrst rst_source 0 pulse({vdd} 0 230n 100p 100p 60n 80n)
+vrst rst_source 0 pulse({vdd} 0 230n 100p 100p 80n 100n)
 rrst rst_source rst 1.5k
-vsample sample_source 0 pulse(0 {vdd} 240n 100p 100p 20n 80n)
+vsample sample_source 0 pulse(0 {vdd} 240n 100p 100p 40n 100n)
 rsample sample_source sample 1.5k
-vsampleb sampleb_source 0 pulse({vdd} 0 240n 100p 100p 20n 80n)
+vsampleb sampleb_source 0 pulse({vdd} 0 240n 100p 100p 40n 100n)
 rsampleb sampleb_source sample_b 1.5k
-vfire fire_source 0 pulse(0 {vdd} 270n 100p 100p 20n 80n)
+vfire fire_source 0 pulse(0 {vdd} 290n 100p 100p 20n 100n)
 rfire fire_source fire 1.5k
-vfireb fireb_source 0 pulse({vdd} 0 270n 100p 100p 20n 80n)
+vfireb fireb_source 0 pulse({vdd} 0 290n 100p 100p 20n 100n)
 rfireb fireb_source fire_b 1.5k
 
 * SLICE AND THE NEXT STAGE
@@ -82,15 +82,15 @@ foreach name 150 200 300 15k 20k 30k
   alterparam blown = $&kind
   alterparam fuse_length = $&length
   reset
-  tran 100p 530n
+  tran 100p 630n
 
 * DECISIONS
 * The fuse and reference are read just before sample falls, and q at the next N0.
 * A q between 10 and 90% of the supply counts as wrong.
   let decision = 0
   while decision < 4
-    let t_sample = 259.8n + 80n * decision
-    let t_capture = 290n + 80n * decision
+    let t_sample = 279.8n + 100n * decision
+    let t_capture = 310n + 100n * decision
     meas tran v_fuse find v(fuse) at=$&t_sample
     meas tran v_ref find v(vref) at=$&t_sample
     meas tran v_q find v(q) at=$&t_capture

@@ -134,6 +134,13 @@ while k lt 10
 end
 print read_errors
 
+* STATUS
+* At the end of the run: after the load in a whole read, after the read decision in the window run.
+let t_end = tstop - 1n
+meas tran cal_level find v(cal_fail) at=$&t_end
+let cal_failed = cal_level gt vhalf
+print cal_failed
+
 * WORD
 * Decoded as the trim bank does: sout at each rising clk edge while sen is high.
 * No figure is printed unless exactly ten bits arrive and valid rises.
@@ -157,11 +164,8 @@ if decode_word
     end
     let t_edge = t_edge + tclk
   end
-  let t_end = tstop - 1n
-  meas tran cal_level find v(cal_fail) at=$&t_end
-  let cal_failed = cal_level gt vhalf
   let sen_edges = edges
-  print sen_edges cal_failed
+  print sen_edges
   if edges eq 10
     let bit_errors = errors
     let t_valid_ns = 1e9*(t_valid - t_pg)
