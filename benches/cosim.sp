@@ -3,11 +3,12 @@ Controller co-simulation against replica comparators
 .include $ROOT/spice/lomtrim_ctrl.spice
 
 .param vdd=1.2
+.param vddd={vdd}
 .param v_ri=4m v_rb=400m
 .param period=20n
 
 * SUPPLIES
-vddd vddd 0 {vdd}
+vddd vddd 0 {vddd}
 vdda vdda 0 {vdd}
 
 * CLOCK AND POWER-GOOD

@@ -3,6 +3,7 @@
 .include ../spice/lomtrim.spice
 .param tclk=20n tedge=100p tpg=35.3n tpg_off=1 clk_pulses=1e6
 .param ripple_mvpp=0 ripple_phase=0 tstep=0.5n decode_word=1
+.param vddd={vdd}
 
 * SUPPLIES
 * Ripple sits on vdda and vssa in antiphase, each with ripple_mvpp peak to peak.
@@ -10,7 +11,7 @@ vsup_a vdda_src 0 sin({vdd} {ripple_mvpp*0.5e-3} 100meg 0 0 {ripple_phase})
 rsup_a vdda_src vdda 0.5
 vsup_g vssa_src 0 sin(0 {-ripple_mvpp*0.5e-3} 100meg 0 0 {ripple_phase})
 rsup_g vssa_src vssa 0.5
-vsup_d vddd 0 {vdd}
+vsup_d vddd 0 {vddd}
 
 * CLOCK AND POWER-GOOD
 vclk clk_src 0 pulse(0 {vdd} {tclk/2} {tedge} {tedge} {tclk/2-tedge} {tclk} {clk_pulses})

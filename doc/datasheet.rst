@@ -108,8 +108,8 @@ or conditions, the worst value is given with the place where it occurred.
      - tt
    * - standby_current (bench standby)
      - 200 nA
-     - 153.7 nA
-     - fast
+     - 153.4 nA
+     - fast (signoff sim)
    * - latch_offset (bench offset, 30 samples)
      - 8 mV sigma
      - 4.80 mV
@@ -227,19 +227,65 @@ leakage of the mux gates that they held at vdda. With their rail switched off th
    * - bias
      - 1.5
 
-The standby bench gives 153.7 nA at fast, the largest of its three windows. At tt and slow, where
-the leakage is far below 1 nA, its windows read from -15.6 to +13.5 nA, and an earlier tt run read
-23 nA with clk stopped. That spread is the error of the transient average over the clock's
-displacement current and the bench's 1 ns step, so the standby figure carries about 20 nA of
-uncertainty. The operating-point split above does not have it.
+Standby current
+---------------
+
+The standby bench reads the current as the charge drawn from vdda over five clk cycles, so every
+charge that the running clock moves in and out of vdda returns within the window and only the
+charge that is used up remains. Its windows sit before a read (pg rises at 1 us), 3 us after pg
+falls with clk still running, and with clk stopped. The figure is the largest of the three. The
+operating point is the power-down DC solution with clk low. Runs of ``signoff sim`` on the bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before (nA)
+     - After (nA)
+     - clk stopped (nA)
+     - Operating point (nA)
+   * - tt, 1.2 V, 27 C
+     - 4.71
+     - 6.38
+     - 6.19
+     - 4.22
+   * - slow, 1.08 V, -40 C
+     - 0.92
+     - 1.94
+     - 1.80
+     - 0.70
+   * - fast, 1.32 V, 105 C
+     - 149.6
+     - 153.4
+     - 150.1
+     - 147.5
+
+The figure is 153.4 nA at fast. Before the read the windows lie 0.2 to 2.0 nA above the operating
+point, which is the clock's own charge in the phase generator and the tail of the mid-rail start.
+After a read the current falls only slowly back to the operating point, because the middle node of
+the ladder header, the switched code rail and the stack nodes of the buffers (pushed below vssa
+when their inputs fall) decay by leakage alone. Three microseconds after pg falls the after window
+still reads 1.0 nA (slow), 1.7 nA (tt) and 3.8 nA (fast) above the before window, so the figure is
+slightly pessimistic.
+
+The measurement is checked by the row standby_readback: 2.3 mm of rhigh from vdda to vssa draws
+99.70 nA at slow while the reader stays powered down, and the bench reads 100.62 nA. The difference
+of 0.94 nA is the reader's own current (0.92 nA in the same window without the load), so the
+measurement itself is good to about 0.02 nA.
+
+With vddd at 1.08 V under vdda at 1.32 V (row standby_unequal_supplies, fast) all three windows
+read as with equal supplies, since every controller output is low in power-down. A high output at
+1.08 V would leave the PMOS of its ctrl_buf partly on, 320 nA per buffer at fast against 3.3 nA with
+the input low.
 
 Simulation set-up
 -----------------
 
 All runs use Gear integration with reltol 1e-3 and a 1 Tohm shunt on every node (ngspice's rshunt),
 without which the operating point at the slow corner did not converge in some runs. The shunt draws
-about 1 pA for each node at the supply, under 1 nA in all. The co-simulated controller cannot be
-restarted inside a deck, so each condition is a run of its own.
+about 1 pA for each node at the supply, which adds 0.3 nA to the standby current at every corner
+(operating points with 1 and 10 Tohm). The co-simulated controller cannot be restarted inside a
+deck, so each condition is a run of its own.
 
 CPU time
 --------
@@ -291,3 +337,8 @@ The sign-off part of that CI run took 24 minutes. A whole-circuit read of 1.32 u
 4 minutes under that load. Alone on the machine, ``signoff sim signoff/lomtrim.toml read --corner tt``
 took 2.7 CPU-minutes for 1.32 us, about 2.3 for 1.1 us, which is over the 2 CPU-minutes per 1.1 us
 that the plan set for it.
+
+The standby row of the table predates the present bench, which simulates 6.1 us. In runs of
+``signoff sim``, two at a time, each of its runs took 4.4 to 4.7 CPU-minutes (tt, slow, fast). The row
+standby_unequal_supplies adds a fourth run at fast, and standby_readback one run of 1.4 us at slow,
+0.7 CPU-minutes.

@@ -47,6 +47,13 @@ Standby
   105 C is a few nA per square micrometre. Fix: the five buffers sit on a rail that a 4u/0.5u PMOS
   header (rail_gate) switches off with the bias. The rail then rests at 26 mV and the standby bench
   gives 154 nA at fast.
+- **Standby windows before the current had settled.** The after window started about 150 ns after pg
+  fell, where the charge drawn gave 17 nA at tt, four times the power-down operating point. Cause:
+  the middle node of the ladder header, the switched code rail and the stack nodes of the buffers,
+  which their inputs push below vssa as they fall, return only by leakage. The tail falls off over
+  microseconds. Fix: the after window starts 3 us after pg falls, where it still reads 1.0 to 3.8 nA
+  above the window before the read, and the before window moved to 0.885 us, past the tail of the
+  mid-rail start.
 
 Shift chain
 -----------
@@ -82,6 +89,18 @@ Benches and simulator
   "This VVP simulation has already run and can not be reused", so the ripple polarities and the
   broken-replica cases are conditions of their own (ripple_phase plus 180, replica_case), one run
   each.
+- **Standby current averaged over the clock edges.** The standby windows averaged i(vsup_a) with
+  ``meas avg`` while clk ran, and at tt and slow, where the reader draws a few nA or less, they read
+  from -15.6 to +13.5 nA. Cause: ngspice gives each capacitive current by Gear's rule on its own
+  steps, while ``meas avg`` integrates the samples with the trapezoidal rule, so part of the charge
+  that each clk edge moves in and out of vdda through the phase generator's gates stays in the
+  average. With the old timing it was -23 nA at tt, and it changes by several nA from one window to
+  the next. With clk stopped both readings agree to 0.01 nA. Fix: a current-controlled source copies
+  the supply current onto a 1 nF capacitor, which integrates it by the same rule, and each window
+  reads the charge at its ends.
+- **meas keeps seven digits.** After a read the charge meter holds about 0.4 nC, and a value read
+  by ``meas find`` is rounded to 0.1 fC, which is 1 nA over a 100 ns window. Fix: each window reads
+  a copy of the charge less its value at the window's start.
 - **Comparison read as a redirect.** In ngspice control code, ``>`` inside ``let`` writes a file.
   Every comparison uses ``gt``.
 - **Word decoded on the falling edges.** The harness clock rises at tclk/2 plus n periods, and

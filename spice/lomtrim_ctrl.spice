@@ -20,15 +20,15 @@ acontroller [d_clk d_pg d_q_ri d_q_rb]
 .model lomtrim_ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/lomtrim_ctrl.vvp"] delay=300p
 
 * OUTPUT PINS
-* The levels follow the vdd parameter and not vddd, so ripple on vddd
-* does not reach the outputs.
+* The high level is the vddd parameter and not the vddd node, so ripple on the
+* logic supply does not reach the outputs.
 abridge_out [d_bias_en d_settle d_code0 d_code1 d_code2 d_code3 d_over d_sample d_rst_b d_fire
 + d_load d_shift_en d_clr_b d_sen d_valid d_cal_fail]
 + [%vd(a_bias_en vssd) %vd(a_settle vssd) %vd(a_code0 vssd) %vd(a_code1 vssd)
 + %vd(a_code2 vssd) %vd(a_code3 vssd) %vd(a_over vssd) %vd(a_sample vssd)
 + %vd(a_rst_b vssd) %vd(a_fire vssd) %vd(a_load vssd) %vd(a_shift_en vssd)
 + %vd(a_clr_b vssd) %vd(a_sen vssd) %vd(a_valid vssd) %vd(a_cal_fail vssd)] lomtrim_ctrl_out
-.model lomtrim_ctrl_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
+.model lomtrim_ctrl_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2}
 + t_rise=100p t_fall=100p
 
 rbias_en a_bias_en bias_en 1.5k

@@ -60,7 +60,7 @@ of `signoff run signoff/lomtrim.toml`. No layout is extracted yet, and the chip 
 | 150 mV p-p ripple (stretch) | 0 errors | 0 (6.5 mV of window) | ripple, fast, 60 degrees |
 | Power-good to valid | 2000 ns | 1235 ns | read, every corner |
 | Mean analog current, blank bank | 450 uA | 217.3 uA | blank, tt |
-| Powered-down analog current | 200 nA | 153.7 nA | standby, fast |
+| Powered-down analog current | 200 nA | 153.4 nA | standby, fast |
 | Latch offset sigma, untrimmed | 8 mV | 4.80 mV | offset, tt, 30 samples |
 | Sense window | 40 mV | 89.1 mV | window, fast |
 | Model code against transistors | 1 code | not built | pending |
