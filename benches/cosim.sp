@@ -18,8 +18,8 @@ vpg pg_source 0 pwl(0 0 83n 0 83.1n {vdd})
 rpg pg_source pg 1k
 
 * CONTROLLER
-xctrl vddd 0 clk pg q_ri q_rb bias_en settle code0 code1 code2 code3 over sample rst fire
-+ load shift_en clr sen valid cal_fail lomtrim_ctrl_a
+xctrl vddd 0 clk pg q_ri q_rb bias_en settle code0 code1 code2 code3 over sample rst_b fire
++ load shift_en clr_b sen valid cal_fail lomtrim_ctrl_a
 
 * OUTPUT LOADS
 xload_bias_en vdda 0 bias_en bias_en_out bias_en_out_b ctrl_buf
@@ -30,11 +30,11 @@ xload_code2 vdda 0 code2 code2_out code2_out_b ctrl_buf
 xload_code3 vdda 0 code3 code3_out code3_out_b ctrl_buf
 xload_over vdda 0 over over_out over_out_b ctrl_buf
 xload_sample vdda 0 sample sample_out sample_out_b ctrl_buf
-xload_rst vdda 0 rst rst_out rst_out_b ctrl_buf
+xload_rst vdda 0 rst_b rst_b_out rst_out ctrl_buf
 xload_fire vdda 0 fire fire_out fire_out_b ctrl_buf
 xload_load vdda 0 load load_out load_out_b ctrl_buf
 xload_shift_en vdda 0 shift_en shift_en_out shift_en_out_b ctrl_buf
-xload_clr vdda 0 clr clr_out clr_out_b ctrl_buf
+xload_clr vdda 0 clr_b clr_b_out clr_out ctrl_buf
 xload_sen vdda 0 sen sen_out sen_out_b ctrl_buf
 xload_valid vdda 0 valid valid_out valid_out_b ctrl_buf
 xload_cal_fail vdda 0 cal_fail cal_fail_out cal_fail_out_b ctrl_buf
@@ -56,7 +56,7 @@ save v(vddd) v(clk) v(pg) v(sample) v(fire) v(q_ri) v(q_rb) v(code0) v(code1) v(
 + v(sen) v(valid) v(cal_fail)
 * ngspice caps the time step at tstep. Every edge is a breakpoint, so 0.5 ns
 * loses nothing and runs about five times faster than 20 ps.
-tran 0.5n 1.4u
+tran 0.5n 1.6u
 let half = v(vddd)[0] / 2
 let period = 20n
 
