@@ -18,6 +18,9 @@ end
 if replica_case eq 3
   alter n.xdut.xcore.xfuse_ri.nr1 l=1
 end
+
+* Analog trtol despite the bridges
+set xtrtol=7
 run
 let t_end = tstop - 1n
 meas tran valid_level find v(valid) at=$&t_end

@@ -7,6 +7,12 @@ save v(xdut.xcore.q0) v(xdut.xcore.q1) v(xdut.xcore.q2) v(xdut.xcore.q3) v(xdut.
 + v(xdut.xcore.q5) v(xdut.xcore.q6) v(xdut.xcore.q7)
 save v(xdut.xcore.t1) v(xdut.xcore.t2) v(xdut.xcore.t3) v(xdut.xcore.t4) v(xdut.xcore.t5)
 + v(xdut.xcore.t6) v(xdut.xcore.t7) v(xdut.xcore.t8) v(xdut.xcore.t9)
+
+* TIME STEP
+* The bridges make ngspice cut trtol from 7 to 1 for the whole circuit. Restore the analog
+* default, which saves a third of the time points and leaves the codes, word and windows
+* as they were.
+set xtrtol=7
 run
 
 * CALIBRATION CODES

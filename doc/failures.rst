@@ -69,6 +69,14 @@ Benches and simulator
 - **Time step capped by the print step.** ngspice limits its step to the tran print step, so
   ``tran 20p`` gave 74,645 points and a shift bench of 280 ns took 105 s. Fix: a print step of
   0.2 to 0.5 ns, since every source edge is a breakpoint anyway.
+- **XSPICE devices tightened the time step of the whole circuit.** Any XSPICE device in a deck
+  (here the bridges of the co-simulated controller) makes ngspice lower trtol from 7 to 1 for every
+  device. A whole-circuit read at tt then took 2.1 CPU-minutes for 9,418 accepted and 2,246
+  rejected time points, three quarters of it in the PSP model code. Fix: ``set xtrtol=7`` before
+  each read and calibration run, which restores the analog default. The read takes 6,430 and 655
+  points and 1.3 CPU-minutes, with the same codes, word and cal_fail and the windows within
+  0.03 mV at every corner and with ripple. The standby bench keeps trtol at 1, because its idle
+  currents moved by up to 15 nA.
 - **KLU failed the operating point at the slow corner.** With KLU every node went to NaN in the
   transient operating point at ss, 1.08 V, -40 C. Fix: the default sparse solver.
 - **reltol 1e-4 doubled the CPU time.** A whole-circuit read took 5.8 CPU-minutes at tt. With
