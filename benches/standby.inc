@@ -29,6 +29,9 @@ ccharge charge 0 1n
 
 .control
 save v(charge) v(valid)
+* As in the reads, trtol goes back to the analog default that the bridges cut to 1. The three
+* windows read within 0.02 nA of the runs at 1 in two thirds of the time.
+set xtrtol=7
 run
 
 * WINDOWS
