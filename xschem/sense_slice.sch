@@ -157,27 +157,7 @@ C {devices/lab_pin.sym} 3420 70 0 1 {name=l97 sig_type=std_logic lab=q_dummy}
 C {devices/lab_pin.sym} 3380 100 0 0 {name=l98 sig_type=std_logic lab=n2_b}
 C {devices/lab_pin.sym} 3420 130 0 1 {name=l99 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 3420 100 0 1 {name=l100 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 2400 500 0 0 {name=Cfuse model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 2400 470 0 1 {name=l101 sig_type=std_logic lab=fuse}
-C {devices/lab_pin.sym} 2400 530 0 1 {name=l102 sig_type=std_logic lab=vssa}
-T {Wire load estimates} 2490 475 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2600 500 0 0 {name=Cn1 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 2600 470 0 1 {name=l103 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 2600 530 0 1 {name=l104 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 2800 500 0 0 {name=Cn2 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 2800 470 0 1 {name=l105 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 2800 530 0 1 {name=l106 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 3000 500 0 0 {name=Cvref model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 3000 470 0 1 {name=l107 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 3000 530 0 1 {name=l108 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 3200 500 0 0 {name=Cq model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 3200 470 0 1 {name=l109 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} 3200 530 0 1 {name=l110 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 3400 500 0 0 {name=Cq_dummy model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 3400 470 0 1 {name=l111 sig_type=std_logic lab=q_dummy}
-C {devices/lab_pin.sym} 3400 530 0 1 {name=l112 sig_type=std_logic lab=vssa}
 T {WEAK AND STRONG DEVICES} -100 -950 0 0 0.3 0.3 {}
 T {SAMPLING GATES AND RESET} -100 -250 0 0 0.3 0.3 {}
 T {LATCH} 1100 -950 0 0 0.3 0.3 {}
 T {OUTPUT BUFFER} 2300 -950 0 0 0.3 0.3 {}
-T {WIRE LOADS} 2300 380 0 0 0.3 0.3 {}
