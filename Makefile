@@ -3,13 +3,14 @@ SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
+PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := bias sense_slice ladder vref_mux phase_gen shift_stage ctrl_buf rail_gate
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlists layout cosim test read clean
+.PHONY: all netlists layout plots cosim test read clean
 
-all: netlists cosim
+all: netlists layout cosim
 
 # LEAF CELLS
 # xschem is run one cell at a time, since runs started together can exit with no netlist.
@@ -28,6 +29,11 @@ layout: build/layout/sense_slice.gds
 build/layout/sense_slice.gds: layout/sense_slice.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@
+
+# PLOTS
+# Not part of CI: the picture is committed.
+plots: build/layout/sense_slice.gds
+	$(PYTHON_EXE) layout/sense_slice_png.py $< doc/sense_slice_layout.png
 
 # CONTROLLER
 cosim:

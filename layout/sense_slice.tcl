@@ -1,6 +1,3 @@
-# Draw the sense slice in Magic and write build/layout/sense_slice.gds.
-# Run headless with the kit's magicrc from the project root: make layout
-
 drc off
 snap internal
 cellname create sense_slice
@@ -21,7 +18,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Contact column on a diffusion strip, centred at x
+# Contact column on a diffusion strip, centered at x
 proc strip {type x y1 y2} {
     rect $type [expr {$x - 0.08}] $y1 [expr {$x + 0.08}] $y2
     rect m1 [expr {$x - 0.08}] [expr {$y1 - 0.05}] [expr {$x + 0.08}] [expr {$y2 + 0.05}]
@@ -73,10 +70,11 @@ proc port_label {name layer x y} {
 }
 
 # LATCH HALF
-# One half of the cross-quad: a PMOS row at y 2..3 over an NMOS row at y 3.8..4.8, each with
-# device A (n1 drain) left of the axis and device B (n2 drain) right of it, one finger each.
-# The other half is this one turned by 180 degrees, so A sits right and B left there.
-proc latch_half {} {
+# One half of the cross-quad holds one finger of each latch device, with A (n1 drain) left of
+# the axis and B (n2 drain) right of it. The other half is this one turned by 180 degrees.
+# There the cross-coupling is drawn mirrored, which gives n2 the inner track, so n1 and n2
+# carry equal wiring.
+proc latch_half {channel_mirror} {
     # PMOS row: head, dummy, head, A, n1 | n2, B, head, dummy, head
     foreach side {-1 1} {
         set ::mirror_x [expr {$side * $::mirror_x}]
@@ -117,7 +115,8 @@ proc latch_half {} {
         set ::mirror_x [expr {$side * $::mirror_x}]
     }
 
-    # Cross-coupling above the NMOS row: n1 on the lower track, n2 on the upper
+    # Cross-coupling above the NMOS row: n1 on the inner track, n2 on the outer
+    set ::mirror_x [expr {$channel_mirror * $::mirror_x}]
     wire m2 -0.40 5.60 1.09 5.60 0.3
     wire m2 -1.09 6.15 0.40 6.15 0.3
     wire m1 -0.40 4.70 -0.40 5.60
@@ -128,8 +127,9 @@ proc latch_half {} {
     via1 1.09 5.60
     via1 0.40 6.15
     via1 -1.09 6.15
+    set ::mirror_x [expr {$channel_mirror * $::mirror_x}]
 
-    # Central crossing: n1 runs in metal 1, n2 in metal 2, each through the centre point
+    # Central crossing, n1 in metal 1 and n2 in metal 2, both through the center point
     wire m1 -0.40 2.10 -0.40 0.0
     wire m1 -0.40 0.0 0.0 0.0
     wire m1 0.40 2.10 0.40 1.65
@@ -146,10 +146,10 @@ proc latch_half {} {
 # CORE
 set mirror_x 1
 set mirror_y 1
-latch_half
+latch_half 1
 set mirror_x -1
 set mirror_y -1
-latch_half
+latch_half -1
 set mirror_x 1
 set mirror_y 1
 
@@ -187,7 +187,7 @@ foreach side {-1 1} {
 set mirror_x 1
 wire m2 -3.415 7.0 3.415 7.0 0.3
 
-# Foot links: each foot runs down its own side in metal 3 and back under the lower row
+# Each foot runs down its own side in metal 3 and back under the lower row
 foreach {side level} {-1 -7.0 1 -7.6} {
     set mirror_x $side
     via1 2.0 5.02
@@ -212,7 +212,7 @@ foreach side {-1 1} {
 set mirror_x 1
 
 # BUFFERS, SAMPLING GATES AND RESET
-# Drawn for the n1 side and mirrored for the n2 side; u is the distance from the axis.
+# Drawn for the n1 side and mirrored for the n2 side
 foreach side {-1 1} {
     set mirror_x $side
 
@@ -276,7 +276,7 @@ foreach side {-1 1} {
     via1 8.88 2.68
     wire m2 8.88 2.68 8.88 7.6
 
-    # Well tie
+    # Well tie in nsd, since ntap would be written with nBuLay over the whole well (NBL.a)
     rect nsd 5.2 -2.75 9.0 -2.25
     rect nsc 5.3 -2.58 8.9 -2.42
     rect m1 5.25 -2.63 8.95 -2.37
@@ -306,7 +306,7 @@ foreach x {-9.7 9.7} {
 }
 
 # WEAK PAIR AND STRONG DEVICE
-# Both weak units share the fuse strip; the strong device sits above them.
+# Both weak units share the fuse strip, and the strong device sits above them
 set mirror_x -1
 rect pdiff 10.0 -2.8 15.06 1.2
 rect poly 10.34 -3.30 12.34 1.38
@@ -339,6 +339,7 @@ set mirror_x 1
 rect nwell -15.5 -3.4 9.9 3.4
 
 # PORTS
+# Labels stay off poly contacts, where Magic would move them from metal 1 to the contact.
 port_label vdda metal2 -12.0 -2.50
 port_label vssa metal2 0.0 9.4
 port_label pbias metal1 -11.34 -2.98
