@@ -176,3 +176,166 @@ found sound. Two faults were shown.
      - Whole-circuit runs stop about 40 ns after valid, and the CPU time of every bench is recorded
        from CI.
      - CPU times in the datasheet.
+
+Review of the first circuit
+---------------------------
+
+A reviewer who had no part in the design read the landed netlists, benches and waveforms, ran two
+block benches, and checked the findings on a slow-corner read with the reference and latch nodes
+saved. Each finding has a table of its own. The figures named in them are from ``signoff sim`` of
+the bench at the corner given, on the schematic netlists with the extracted slice, unless the
+table says otherwise.
+
+R4-1
+~~~~
+
+.. list-table::
+   :widths: 20 80
+
+   * - Failing case
+     - No row checked that cal_fail stays low on a good part. An overrange tap drawn at 17/32 would
+       raise cal_fail on every good part at slow, where rb sits at 551 mV, and still pass every row.
+   * - Severity
+     - serious
+   * - Fix
+     - Rows on cal_failed, at most 0, on every bench that reads a good part and at every corner it
+       runs: read_calibrates, read_inverse_calibrates, blank_calibrates, window_calibrates,
+       window_mismatch_calibrates and ripple_calibrates (80 mV, both polarities). The window run
+       stops after the read decision, so its figure covers the overrange and code-distance checks.
+   * - Covered by
+     - Those rows in CI. Read at tt, slow and fast: cal_failed 0.
+
+R4-2
+~~~~
+
+.. list-table::
+   :widths: 20 80
+
+   * - Failing case
+     - When sample opened, the ten n2 nodes, reset to vssa, pulled the bus down by 123 mV at code 15
+       (slow), and at sample close vref was still 21 mV low at code 15, 12 mV at code 12, 1 mV at
+       the read code 7 and 37 mV on the overrange tap. The search and the read sample different
+       codes, so calibration cannot absorb it. At fast rb sits 10 to 12 mV below tap 6, and a small
+       error moves c_rb from 5 to 6 and cuts the window from 89 to about 48 mV.
+   * - Severity
+     - serious
+   * - Fix
+     - The charge comes from the ladder taps, whose Thevenin resistance is set by the ladder
+       current, so the ladder went from 60 to 15 kohm (80 uA at tt) behind a stacked 2 x 160u/0.5u
+       header that leaks 8 nA at fast. The five-level tree became two levels with a predecoder on
+       the switched rail, and a decision takes five cycles, so sample is open for 40 ns. Each step
+       was simulated on the ladder bench with ten slices (the record is in the design failures).
+       A shared latch foot joined n1 and n2 through the NMOS pair while they sampled, and at fast
+       its leakage moved vref by up to 1.8 mV with the data. The two sides now have feet of their
+       own. The stretch row window_slip reports the window against the settled tap one code above
+       the read code.
+   * - Covered by
+     - Rows vref_settling and vref_history (bench ladder, at most 2 mV each, every corner):
+       settling error 0.19, 0.87 and 0.71 mV and history 0.06, 0.21 and 0.49 mV at tt, slow and fast
+       on the schematic slice. Stretch row window_slip (bench window): 56.8, 131.4 and 49.0 mV at tt,
+       slow and fast (read runs).
+
+R4-3
+~~~~
+
+.. list-table::
+   :widths: 20 80
+
+   * - Failing case
+     - The offset was measured at 0.25 V only. At 0.55 V, where the rb decisions fall at slow and the
+       NMOS pair takes over, 30 samples gave 7.21 mV sigma on the schematic. The bisection never
+       checked its ends, so an inverted or stuck latch gave a sigma near zero.
+   * - Severity
+     - moderate
+   * - Fix
+     - The latch NMOS went from 1u/0.5u to 2u/1u (3.7 mV sigma at 0.55 V, slow, schematic). The
+       bench first checks that q is 0 with the fuse side 64 mV below the reference and 1 with it
+       64 mV above, and prints offset_mv only then. Level 1 of the bench finds the blown replica's
+       node at the corner (402, 558 and 259 mV at tt, slow and fast) and bisects there.
+   * - Covered by
+     - Rows offset_low (vref 0.1 V) and offset_rb (the rb level), 30 samples at every corner on the
+       extracted slice, at most 6 mV, in the slice's own configuration: 1.98, 1.86 and 2.49 mV and
+       2.59, 3.43 and 2.27 mV at tt, slow and fast. latch_offset on the extracted slice: 2.00 mV.
+
+R4-4
+~~~~
+
+.. list-table::
+   :widths: 20 80
+
+   * - Failing case
+     - Ripple was not common mode between the fuse node and vref: at fast, 80 mV of ripple left
+       25.9 mV of window (60 degrees) and 150 mV left 6.5 mV, and the 60 degree grid could miss a
+       worse phase.
+   * - Severity
+     - moderate
+   * - Fix
+     - The bus now sees the tap through two gates and a quarter of the old ladder resistance, so it
+       follows the ladder within the ripple period instead of lagging it. The ladder spans vdda to
+       vssa by design, so the share of the supply difference that each tap carries remains, and
+       calibration tracks it at low frequency. The opposite polarity at 150 mV is a stretch row,
+       and ``make ripple-sweep`` runs twelve phases at fast, 80 and 150 mV, outside CI.
+   * - Covered by
+     - Rows read_ripple, read_ripple_opposite, read_ripple_150 and read_ripple_150_opposite. At
+       fast, 60 degrees, the window is now 90.4 mV at 80 mV and 91.0 mV at 150 mV; the worst of the
+       first runs at 150 mV was 66.7 mV (0 degrees, where c_rb moved to 6). The sweep is in the
+       datasheet.
+
+R4-5
+~~~~
+
+.. list-table::
+   :widths: 20 80
+
+   * - Failing case
+     - rst and clr sat high at the vddd level in power-down, into ctrl_buf PMOS on vdda. One
+       ctrl_buf at fast draws 320 nA with its input at 1.08 V and vdda at 1.32 V.
+   * - Severity
+     - moderate
+   * - Fix
+     - Every controller output is low in power-down. The latch reset and the chain clear leave the
+       controller active low (rst_b, clr_b) and ctrl_buf inverts them in the core. The bench's
+       controller bridge now drives the vddd level.
+   * - Covered by
+     - Row standby_unequal_supplies (vddd 1.08 V, vdda 1.32 V, fast): 153.4 nA, the same as with
+       equal supplies. The controller testbench checks every output in power-down.
+
+R4-6
+~~~~
+
+.. list-table::
+   :widths: 20 80
+
+   * - Failing case
+     - The standby figure carried about 20 nA of error and read negative at tt and slow, which
+       as_printed hid.
+   * - Severity
+     - moderate
+   * - Fix
+     - meas avg integrated the supply current by the trapezoidal rule while ngspice gives each
+       capacitive current by Gear's rule, so part of the charge of every clk edge stayed in the
+       average. A current-controlled source now copies the current onto a 1 nF capacitor and each
+       window reads the charge at its ends. The after window moved to 3 us after pg falls, past
+       the leakage-limited tail of the isolated nodes. as_printed is off the bench.
+   * - Covered by
+     - Row standby_readback: a copy of the bench with 2.3 mm of rhigh from vdda to vssa
+       (99.70 nA at slow) reads back 100.62 nA, within the 2 nA of the row. The 0.92 nA left is the
+       reader's own current in that window.
+
+R4-7
+~~~~
+
+.. list-table::
+   :widths: 20 80
+
+   * - Failing case
+     - At slow the rb node (551 mV) lies above the top tap (523 mV), so the search returns 15
+       whatever rb does.
+   * - Severity
+     - minor
+   * - Fix
+     - None in the circuit. It follows from the specification's ladder range and costs the read
+       nothing (read code 7, window 165 mV). The overrange decision still tells an open rb from a
+       good one. The datasheet states it, and the chip model must reproduce it.
+   * - Covered by
+     - Bench read at slow (c_rb 15). The model is not built yet and stands in the pending list.

@@ -15,6 +15,9 @@ Sense path
   by about 80 mV, and the fuse side (200 ohm) and the vref side (10 kohm) absorb that charge
   unequally, so the latch showed -7.2 mV of systematic offset at tt and -11.9 mV at fast. Fix:
   0.3u/0.5u gates, -2.75 mV at tt and -4.75 mV at fast.
+- **Latch offset at the rb level.** With NMOS 1u/0.5u the latch showed 7.2 mV sigma at 0.55 V
+  (slow, 30 samples), where the NMOS pair resolves first, against 3.8 mV at 0.1 V. Fix: NMOS 2u/1u,
+  3.7 mV at 0.55 V on the schematic.
 - **Bench sink mirror too short.** A 1 um long sink let the weak current range from 18.5 to 23 uA
   as the ibias pin moved from 0.29 to 0.59 V across corners. Fix: 8 um long sink devices in every
   bench (19.0 to 20.4 uA).
@@ -22,14 +25,30 @@ Sense path
 Reference path
 --------------
 
-- **vref does not settle to 2 mV in 40 ns.** The ten sampling gates inject charge and the ten latch
-  nodes, reset to vssa, take charge from the bus when sample rises. Both recover through the tap's
-  own ladder resistance (up to 16.5 kohm at slow). With the drawn slices on the bus the sampled vref
-  sits up to 35 mV (tt), 52 mV (slow) and 41 mV (fast) from its tap, and 108 to 136 mV low on the
-  overrange tap. Most of that depends on the code alone and calibration absorbs it, but part depends
-  on the previous code: 3.9 mV at tt and 6.6 mV at slow, against the project's 2 mV row. Not fixed;
-  the row stands in the pending list. A lower-impedance ladder or a reference buffer would remove
-  it at a cost in current. The window bench includes the effect and still leaves 89 mV at fast.
+- **vref does not settle to 2 mV in 40 ns.** When sample opens, the ten latch nodes, reset to vssa,
+  take their charge from the bus, and with the NMOS latch pair in inversion (n1 low, n2 at vref)
+  that is about 25 fF each. With the 60 kohm ladder and the five-level tree the sampled vref sat up
+  to 35 mV (tt), 52 mV (slow) and 41 mV (fast) from its tap, 108 to 136 mV low on the overrange tap,
+  and 3.9 mV (tt) and 6.6 mV (slow) of it depended on the previous code. Cause: with a 30 kohm
+  ladder the waveforms show the tap node itself pulled down by 140 mV at code 15, so the charge
+  comes through the ladder's own Thevenin resistance, which only the ladder current sets, and the
+  tree adds five gates in series. We tried, on copies of the ladder bench with ten slices at slow,
+  one step at a time:
+
+  - a two-level mux on the 60 kohm ladder, 20 ns of sample: 34 mV at code 15, 94 mV on the
+    overrange tap;
+  - the same with 40 ns of sample: 12 and 27 mV;
+  - a 30 kohm ladder, 40 ns: 2.1 and 4.1 mV;
+  - a 15 kohm ladder, 40 ns: 0.3 and 0.8 mV.
+
+  Fix: the 15 kohm ladder (80 uA at tt, within the mean-current budget), the two-level mux and a
+  five-cycle decision with sample open for 40 ns. valid moves from 1235 to 1435 ns.
+- **Shared latch foot leaked between n1 and n2.** At fast the 15 kohm ladder still left 1.8 mV of
+  static error that did not decay during sample. Cause: with one foot for both NMOS of the latch,
+  the pair joins n1 and n2 through the foot while they sample, and at 105 C the device whose gate
+  sits low leaks tens of nA from the bus into a low fuse node (or from a blown one into the bus), so
+  the error follows the data. Fix: a foot for each side, which leaves each source floating behind an
+  off device. The error fell to 0.7 mV.
 - **Stale slice load in the ladder bench.** The bench first loaded the bus with a stand-in of ten
   2u/2u gates and 20 fF, copied from the plan rather than from the drawn slice (0.3u/0.5u gates,
   latch and buffers). It read 1.2 to 1.3 mV of history, which passed the row and hid the miss above.
@@ -37,6 +56,10 @@ Reference path
 - **First mux too slow.** 1 um long gates with a PMOS twice the NMOS gave 66 mV of settling error
   and 3 mV of history. Cause: capacitance that adds no conductance at the low taps. Fix: 0.5 um
   gates, NMOS 4u and PMOS 2u.
+- **Header leakage depends on the finger width.** The 15 kohm ladder needs four times the header
+  width. One 80u/0.5u PMOS leaked 24 nA at ff, 1.32 V, 105 C in 20 um fingers and 46 nA in 5 um
+  fingers, and two stacked 160u devices in 10 um fingers still leaked 47 nA. Fix: two stacked
+  160u/0.5u devices in 40 um fingers, 8 nA, against 12 nA for the old 20u header.
 
 Standby
 -------
@@ -109,6 +132,13 @@ Benches and simulator
 - **meas keeps seven digits.** After a read the charge meter holds about 0.4 nC, and a value read
   by ``meas find`` is rounded to 0.1 fC, which is 1 nA over a 100 ns window. Fix: each window reads
   a copy of the charge less its value at the window's start.
+- **Control vectors lost between analyses.** A vector made with ``let`` after an analysis belongs
+  to that analysis's plot and is gone after the next one, so the offset bench's search limits read
+  as empty and ``alterparam`` failed. Vectors made before the first analysis live in the constant
+  plot and keep their values. Fix: the bench makes every vector it carries across runs at the top.
+- **Tiny figures taken for a missing prefix.** The ladder bench's settling figures at tt (0.05 mV)
+  were refused by the sign-off as if printed without their unit's prefix. Fix: the bench lists them
+  in as_printed, as it does its power-down current.
 - **Comparison read as a redirect.** In ngspice control code, ``>`` inside ``let`` writes a file.
   Every comparison uses ``gt``.
 - **Word decoded on the falling edges.** The harness clock rises at tclk/2 plus n periods, and
