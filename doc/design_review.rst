@@ -339,3 +339,50 @@ R4-7
        good one. The datasheet states it, and the chip model must reproduce it.
    * - Covered by
      - Bench read at slow (c_rb 15). The model is not built yet and stands in the pending list.
+
+Review of the five-cycle decision and the new reference path
+------------------------------------------------------------
+
+The fixes of R4-2 to R4-5 change the architecture (a five-cycle decision, a 15 kohm ladder behind
+a stacked header, a two-level mux with its predecoder on the switched rail, split latch feet,
+active-low reset and clear, and the charge-based standby bench), so they were reviewed in the same
+way. A reviewer who had no part in them read the requirements, the plan and the change, ran the
+block benches and decks of their own with ten firing slices, real buffers and the switched rail,
+and swept pg falling at every cycle in Icarus. Sequence edges, pg falling and restarting, latch
+resolution at slow (0.1 mV in 20 ns at 0.1 and 0.55 V), vref settling with real loads (1.32 mV at
+slow on the overrange tap), dependence on data and history (0.4 mV), the predecoder's brief overlap
+of two taps, the switched rail's dip at a code change (back within 4.3 ns), the header's gate edges,
+range, power-down states and the current budgets were checked and found sound. Three faults were
+shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5-1
+     - CI grows to 68 whole-circuit runs, each about 200 ns longer, and 90 offset runs. Scaled from
+       the last CI run's times, about 300 CPU-minutes, 38 to 40 minutes on 8 cores against the aim
+       of 30.
+     - moderate
+     - The bridges had made ngspice cut trtol to 1 for the whole circuit. Restoring 7 takes a third
+       of the time points and about 40% of the CPU out of every whole-circuit run with the same
+       codes and words (design failures). The offset rows at both levels run once, in the slice's
+       own configuration.
+     - The CI log's time, recorded in the datasheet.
+   * - R5-2
+     - The pending row of vref_history still stood after the row was met, and the sign-off fails a
+       pending row under which nothing fails.
+     - minor
+     - Row removed.
+     - signoff run.
+   * - R5-3
+     - The datasheet and the pending list still described the four-cycle decision, the 60 kohm
+       ladder, the tree mux and the old latch.
+     - minor
+     - Rewritten from the CI run.
+     - Datasheet and README.
