@@ -19,7 +19,7 @@ checks rb against the overrange tap at 24/32 of the supply. VREF is then set to
 off, the latches hold their results, and q of every slice loads into its shift stage, so sout
 carries d0 before the first sen edge.
 
-Each decision takes four clk cycles:
+Each decision takes five clk cycles:
 
 .. list-table::
    :header-rows: 1
@@ -27,22 +27,24 @@ Each decision takes four clk cycles:
    * - Edge
      - Action
    * - falling N0
-     - q of the previous decision is captured by one flop, rst rises, fire falls
+     - q of the previous decision is captured by one flop, the latch reset is asserted (rst_b falls), fire falls
    * - rising P1
      - next trial code
    * - falling N1
-     - rst falls
+     - latch reset released
    * - rising P2
      - sample rises
-   * - rising P3
-     - sample falls (vref has had 40 ns)
-   * - falling N3
-     - fire rises
+   * - rising P4
+     - sample falls, after 40 ns open and 60 ns after the code edge
    * - falling N4
+     - fire rises
+   * - falling N5
      - q captured, 20 ns after fire (this is N0 of the next decision)
 
-The whole sequence is 62 cycles. Outside the word, clr holds both nodes of every shift stage and
-sout at vssa, and in power-down every analog block is off with its nodes at a rail.
+The whole sequence is 72 cycles. Outside the word, the chain clear holds both nodes of every shift
+stage and sout at vssa, and in power-down every analog block is off with its nodes at a rail. Every
+controller output is low in power-down, so a logic supply below vdda leaves no buffer partly on
+(the latch reset and the chain clear leave the controller active low as rst_b and clr_b).
 
 Blocks
 ------
@@ -55,11 +57,11 @@ Blocks
    * - bias
      - Diode PMOS unit 4u/2u to ibias through a stacked enable pair. Off: pbias pulled to vdda, ibias tied to vssa
    * - sense_slice
-     - Weak pair (two 4u/2u units), strong PMOS 1u/0.5u, sampling gates 0.3u/0.5u, reset NMOS, latch (PMOS 2u/0.5u, NMOS 1u/0.5u) with head and foot, q buffer and a matched dummy buffer on n2
+     - Weak pair (two 4u/2u units), strong PMOS 1u/0.5u, sampling gates 0.3u/0.5u, reset NMOS, latch (PMOS 2u/0.5u on one head, NMOS 2u/1u with a foot for each side), q buffer and a matched dummy buffer on n2. Drawn in Magic (layout/sense_slice.tcl), 463.8 um2, cross-quad latch pairs with shorted dummies
    * - ladder
-     - 32 rppd units of 1.88 kohm (1u x 7u), half units at the ends and around the overrange tap, PMOS header 20u/0.5u
+     - 32 rppd units of 470 ohm (4u x 7u), half units at the ends and around the overrange tap, 15 kohm in all, behind two stacked PMOS headers of 160u/0.5u
    * - vref_mux
-     - Four-level tree of transmission gates (NMOS 4u/0.5u, PMOS 2u/0.5u) and a 2:1 to the overrange tap
+     - Two levels: 16 tap gates (NMOS 4u/0.5u, PMOS 2u/0.5u) into four groups, four group gates and an overrange gate (NMOS 8u/0.5u, PMOS 4u/0.5u) onto vref, and a NOR predecoder on the switched rail
    * - phase_gen
      - clk gated by shift_en and pg, cross-coupled NAND pair with delay pairs into 2u x 2u MIM loads
    * - shift_stage
@@ -67,7 +69,7 @@ Blocks
    * - ctrl_buf
      - Two inverters (PMOS 2u/0.5u, stacked NMOS 1u/0.13u) giving each control signal and its complement
    * - rail_gate
-     - PMOS header 4u/0.5u for the code and over buffers, off in power-down
+     - PMOS header 4u/0.5u for the code and over buffers and the mux predecoder, off in power-down
 
 The fuses are the kit's rsil and rhigh, 1 um wide, sized for their nominal values at 27 C on
 typical resistors: 20.55 um (150 ohm), 27.83 um (200 ohm) and 42.40 um (300 ohm) of rsil, and
