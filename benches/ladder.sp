@@ -17,47 +17,46 @@ ven en_src 0 0
 ren en_src en_b 1.5k
 
 * CODE AND OVERRANGE DRIVE
-* One code every 80 ns from 100 ns: 15 0 7 8 1 14 2 13 3 12 4 11 5 10 6 9 tov 0 tov 15 8 0 8 7
-vcode0 code0_src 0 pwl(0 0 100n 0 100.1n {vdd} 180n {vdd} 180.1n 0 260n 0 260.1n {vdd} 340n
-+ {vdd} 340.1n 0 420n 0 420.1n {vdd} 500n {vdd} 500.1n 0 660n 0 660.1n {vdd} 820n {vdd} 820.1n 0
-+ 980n 0 980.1n {vdd} 1140n {vdd} 1140.1n 0 1300n 0 1300.1n {vdd} 1460n {vdd} 1460.1n 0 1620n 0
-+ 1620.1n {vdd} 1700n {vdd} 1700.1n 0 1940n 0 1940.1n {vdd})
-vcode0_b code0_b_src 0 pwl(0 {vdd} 100n {vdd} 100.1n 0 180n 0 180.1n {vdd} 260n {vdd} 260.1n 0
-+ 340n 0 340.1n {vdd} 420n {vdd} 420.1n 0 500n 0 500.1n {vdd} 660n {vdd} 660.1n 0 820n 0 820.1n
-+ {vdd} 980n {vdd} 980.1n 0 1140n 0 1140.1n {vdd} 1300n {vdd} 1300.1n 0 1460n 0 1460.1n {vdd}
-+ 1620n {vdd} 1620.1n 0 1700n 0 1700.1n {vdd} 1940n {vdd} 1940.1n 0)
-vcode1 code1_src 0 pwl(0 0 100n 0 100.1n {vdd} 180n {vdd} 180.1n 0 260n 0 260.1n {vdd} 340n
-+ {vdd} 340.1n 0 500n 0 500.1n {vdd} 660n {vdd} 660.1n 0 740n 0 740.1n {vdd} 820n {vdd} 820.1n 0
-+ 980n 0 980.1n {vdd} 1060n {vdd} 1060.1n 0 1140n 0 1140.1n {vdd} 1300n {vdd} 1300.1n 0 1620n 0
-+ 1620.1n {vdd} 1700n {vdd} 1700.1n 0 1940n 0 1940.1n {vdd})
-vcode1_b code1_b_src 0 pwl(0 {vdd} 100n {vdd} 100.1n 0 180n 0 180.1n {vdd} 260n {vdd} 260.1n 0
-+ 340n 0 340.1n {vdd} 500n {vdd} 500.1n 0 660n 0 660.1n {vdd} 740n {vdd} 740.1n 0 820n 0 820.1n
-+ {vdd} 980n {vdd} 980.1n 0 1060n 0 1060.1n {vdd} 1140n {vdd} 1140.1n 0 1300n 0 1300.1n {vdd}
-+ 1620n {vdd} 1620.1n 0 1700n 0 1700.1n {vdd} 1940n {vdd} 1940.1n 0)
-vcode2 code2_src 0 pwl(0 0 100n 0 100.1n {vdd} 180n {vdd} 180.1n 0 260n 0 260.1n {vdd} 340n
-+ {vdd} 340.1n 0 500n 0 500.1n {vdd} 580n {vdd} 580.1n 0 660n 0 660.1n {vdd} 740n {vdd} 740.1n 0
-+ 820n 0 820.1n {vdd} 980n {vdd} 980.1n 0 1060n 0 1060.1n {vdd} 1140n {vdd} 1140.1n 0 1220n 0
-+ 1220.1n {vdd} 1300n {vdd} 1300.1n 0 1620n 0 1620.1n {vdd} 1700n {vdd} 1700.1n 0 1940n 0 1940.1n
-+ {vdd})
-vcode2_b code2_b_src 0 pwl(0 {vdd} 100n {vdd} 100.1n 0 180n 0 180.1n {vdd} 260n {vdd} 260.1n 0
-+ 340n 0 340.1n {vdd} 500n {vdd} 500.1n 0 580n 0 580.1n {vdd} 660n {vdd} 660.1n 0 740n 0 740.1n
-+ {vdd} 820n {vdd} 820.1n 0 980n 0 980.1n {vdd} 1060n {vdd} 1060.1n 0 1140n 0 1140.1n {vdd} 1220n
-+ {vdd} 1220.1n 0 1300n 0 1300.1n {vdd} 1620n {vdd} 1620.1n 0 1700n 0 1700.1n {vdd} 1940n {vdd}
-+ 1940.1n 0)
-vcode3 code3_src 0 pwl(0 0 100n 0 100.1n {vdd} 180n {vdd} 180.1n 0 340n 0 340.1n {vdd} 420n
-+ {vdd} 420.1n 0 500n 0 500.1n {vdd} 580n {vdd} 580.1n 0 660n 0 660.1n {vdd} 740n {vdd} 740.1n 0
-+ 820n 0 820.1n {vdd} 900n {vdd} 900.1n 0 980n 0 980.1n {vdd} 1060n {vdd} 1060.1n 0 1140n 0
-+ 1140.1n {vdd} 1220n {vdd} 1220.1n 0 1300n 0 1300.1n {vdd} 1460n {vdd} 1460.1n 0 1620n 0 1620.1n
-+ {vdd} 1780n {vdd} 1780.1n 0 1860n 0 1860.1n {vdd} 1940n {vdd} 1940.1n 0)
-vcode3_b code3_b_src 0 pwl(0 {vdd} 100n {vdd} 100.1n 0 180n 0 180.1n {vdd} 340n {vdd} 340.1n 0
-+ 420n 0 420.1n {vdd} 500n {vdd} 500.1n 0 580n 0 580.1n {vdd} 660n {vdd} 660.1n 0 740n 0 740.1n
-+ {vdd} 820n {vdd} 820.1n 0 900n 0 900.1n {vdd} 980n {vdd} 980.1n 0 1060n 0 1060.1n {vdd} 1140n
-+ {vdd} 1140.1n 0 1220n 0 1220.1n {vdd} 1300n {vdd} 1300.1n 0 1460n 0 1460.1n {vdd} 1620n {vdd}
-+ 1620.1n 0 1780n 0 1780.1n {vdd} 1860n {vdd} 1860.1n 0 1940n 0 1940.1n {vdd})
-vover over_src 0 pwl(0 0 1380n 0 1380.1n {vdd} 1460n {vdd} 1460.1n 0 1540n 0 1540.1n {vdd} 1620n
-+ {vdd} 1620.1n 0)
-vover_b over_b_src 0 pwl(0 {vdd} 1380n {vdd} 1380.1n 0 1460n 0 1460.1n {vdd} 1540n {vdd} 1540.1n
-+ 0 1620n 0 1620.1n {vdd})
+* One code every 100 ns from 100 ns: 15 0 7 8 1 14 2 13 3 12 4 11 5 10 6 9 tov 0 tov 15 8 0 8 7
+vcode0 code0_src 0 pwl(0 0 100n 0 100.1n {vdd} 200n {vdd} 200.1n 0 300n 0 300.1n {vdd} 400n {vdd}
++ 400.1n 0 500n 0 500.1n {vdd} 600n {vdd} 600.1n 0 800n 0 800.1n {vdd} 1000n {vdd} 1000.1n 0 1200n
++ 0 1200.1n {vdd} 1400n {vdd} 1400.1n 0 1600n 0 1600.1n {vdd} 1800n {vdd} 1800.1n 0 2000n 0
++ 2000.1n {vdd} 2100n {vdd} 2100.1n 0 2400n 0 2400.1n {vdd})
+vcode0_b code0_b_src 0 pwl(0 {vdd} 100n {vdd} 100.1n 0 200n 0 200.1n {vdd} 300n {vdd} 300.1n 0
++ 400n 0 400.1n {vdd} 500n {vdd} 500.1n 0 600n 0 600.1n {vdd} 800n {vdd} 800.1n 0 1000n 0 1000.1n
++ {vdd} 1200n {vdd} 1200.1n 0 1400n 0 1400.1n {vdd} 1600n {vdd} 1600.1n 0 1800n 0 1800.1n {vdd}
++ 2000n {vdd} 2000.1n 0 2100n 0 2100.1n {vdd} 2400n {vdd} 2400.1n 0)
+vcode1 code1_src 0 pwl(0 0 100n 0 100.1n {vdd} 200n {vdd} 200.1n 0 300n 0 300.1n {vdd} 400n {vdd}
++ 400.1n 0 600n 0 600.1n {vdd} 800n {vdd} 800.1n 0 900n 0 900.1n {vdd} 1000n {vdd} 1000.1n 0 1200n
++ 0 1200.1n {vdd} 1300n {vdd} 1300.1n 0 1400n 0 1400.1n {vdd} 1600n {vdd} 1600.1n 0 2000n 0
++ 2000.1n {vdd} 2100n {vdd} 2100.1n 0 2400n 0 2400.1n {vdd})
+vcode1_b code1_b_src 0 pwl(0 {vdd} 100n {vdd} 100.1n 0 200n 0 200.1n {vdd} 300n {vdd} 300.1n 0
++ 400n 0 400.1n {vdd} 600n {vdd} 600.1n 0 800n 0 800.1n {vdd} 900n {vdd} 900.1n 0 1000n 0 1000.1n
++ {vdd} 1200n {vdd} 1200.1n 0 1300n 0 1300.1n {vdd} 1400n {vdd} 1400.1n 0 1600n 0 1600.1n {vdd}
++ 2000n {vdd} 2000.1n 0 2100n 0 2100.1n {vdd} 2400n {vdd} 2400.1n 0)
+vcode2 code2_src 0 pwl(0 0 100n 0 100.1n {vdd} 200n {vdd} 200.1n 0 300n 0 300.1n {vdd} 400n {vdd}
++ 400.1n 0 600n 0 600.1n {vdd} 700n {vdd} 700.1n 0 800n 0 800.1n {vdd} 900n {vdd} 900.1n 0 1000n 0
++ 1000.1n {vdd} 1200n {vdd} 1200.1n 0 1300n 0 1300.1n {vdd} 1400n {vdd} 1400.1n 0 1500n 0 1500.1n
++ {vdd} 1600n {vdd} 1600.1n 0 2000n 0 2000.1n {vdd} 2100n {vdd} 2100.1n 0 2400n 0 2400.1n {vdd})
+vcode2_b code2_b_src 0 pwl(0 {vdd} 100n {vdd} 100.1n 0 200n 0 200.1n {vdd} 300n {vdd} 300.1n 0
++ 400n 0 400.1n {vdd} 600n {vdd} 600.1n 0 700n 0 700.1n {vdd} 800n {vdd} 800.1n 0 900n 0 900.1n
++ {vdd} 1000n {vdd} 1000.1n 0 1200n 0 1200.1n {vdd} 1300n {vdd} 1300.1n 0 1400n 0 1400.1n {vdd}
++ 1500n {vdd} 1500.1n 0 1600n 0 1600.1n {vdd} 2000n {vdd} 2000.1n 0 2100n 0 2100.1n {vdd} 2400n
++ {vdd} 2400.1n 0)
+vcode3 code3_src 0 pwl(0 0 100n 0 100.1n {vdd} 200n {vdd} 200.1n 0 400n 0 400.1n {vdd} 500n {vdd}
++ 500.1n 0 600n 0 600.1n {vdd} 700n {vdd} 700.1n 0 800n 0 800.1n {vdd} 900n {vdd} 900.1n 0 1000n 0
++ 1000.1n {vdd} 1100n {vdd} 1100.1n 0 1200n 0 1200.1n {vdd} 1300n {vdd} 1300.1n 0 1400n 0 1400.1n
++ {vdd} 1500n {vdd} 1500.1n 0 1600n 0 1600.1n {vdd} 1800n {vdd} 1800.1n 0 2000n 0 2000.1n {vdd}
++ 2200n {vdd} 2200.1n 0 2300n 0 2300.1n {vdd} 2400n {vdd} 2400.1n 0)
+vcode3_b code3_b_src 0 pwl(0 {vdd} 100n {vdd} 100.1n 0 200n 0 200.1n {vdd} 400n {vdd} 400.1n 0
++ 500n 0 500.1n {vdd} 600n {vdd} 600.1n 0 700n 0 700.1n {vdd} 800n {vdd} 800.1n 0 900n 0 900.1n
++ {vdd} 1000n {vdd} 1000.1n 0 1100n 0 1100.1n {vdd} 1200n {vdd} 1200.1n 0 1300n 0 1300.1n {vdd}
++ 1400n {vdd} 1400.1n 0 1500n 0 1500.1n {vdd} 1600n {vdd} 1600.1n 0 1800n 0 1800.1n {vdd} 2000n
++ {vdd} 2000.1n 0 2200n 0 2200.1n {vdd} 2300n {vdd} 2300.1n 0 2400n 0 2400.1n {vdd})
+vover over_src 0 pwl(0 0 1700n 0 1700.1n {vdd} 1800n {vdd} 1800.1n 0 1900n 0 1900.1n {vdd} 2000n
++ {vdd} 2000.1n 0)
+vover_b over_b_src 0 pwl(0 {vdd} 1700n {vdd} 1700.1n 0 1800n 0 1800.1n {vdd} 1900n {vdd} 1900.1n 0
++ 2000n 0 2000.1n {vdd})
 
 rcode0 code0_src code0 1.5k
 rcode0_b code0_b_src code0_b 1.5k
@@ -71,29 +70,34 @@ rover over_src over 1.5k
 rover_b over_b_src over_b 1.5k
 
 * SLICE TIMING
-* rst is high from 10 ns before to 10 ns after each code change, sample from 20 to 60 ns after it.
-vrst rst_src 0 pulse({vdd} 0 110n 100p 100p 59.9n 80n)
-vsample sample_src 0 pulse(0 {vdd} 120n 100p 100p 39.9n 80n)
-vsample_b sample_b_src 0 pulse({vdd} 0 120n 100p 100p 39.9n 80n)
+* As in a decision: rst is high from 10 ns before to 10 ns after each code change, sample from 20
+* to 60 ns after it and fire from 70 to 90 ns, when rst rises again.
+vrst rst_src 0 pulse({vdd} 0 110n 100p 100p 79.9n 100n)
+vsample sample_src 0 pulse(0 {vdd} 120n 100p 100p 39.9n 100n)
+vsample_b sample_b_src 0 pulse({vdd} 0 120n 100p 100p 39.9n 100n)
+vfire fire_src 0 pulse(0 {vdd} 170n 100p 100p 19.9n 100n)
+vfire_b fire_b_src 0 pulse({vdd} 0 170n 100p 100p 19.9n 100n)
 rrst rst_src rst 1.5k
 rsample sample_src sample 1.5k
 rsample_b sample_b_src sample_b 1.5k
+rfire fire_src fire 1.5k
+rfire_b fire_b_src fire_b 1.5k
 
 * TEN SLICES
-* The drawn slice loads the bus. Its bias and strong device are off and its latch is not fired, so
-* only the sampling gates, the reset and the latch nodes act on vref.
+* The drawn slice loads the bus. Its bias and strong device are off and every fuse is intact, and
+* its latch fires in every step, which leaves the head and feet where a decision leaves them.
 vslice_off slice_off 0 {vdd}
-* pbias, settle_b and fire_b held at the supply
-xslice0 vslice 0 slice_off fuse0 vref slice_off sample sample_b rst 0 slice_off q0 sense_slice
-xslice1 vslice 0 slice_off fuse1 vref slice_off sample sample_b rst 0 slice_off q1 sense_slice
-xslice2 vslice 0 slice_off fuse2 vref slice_off sample sample_b rst 0 slice_off q2 sense_slice
-xslice3 vslice 0 slice_off fuse3 vref slice_off sample sample_b rst 0 slice_off q3 sense_slice
-xslice4 vslice 0 slice_off fuse4 vref slice_off sample sample_b rst 0 slice_off q4 sense_slice
-xslice5 vslice 0 slice_off fuse5 vref slice_off sample sample_b rst 0 slice_off q5 sense_slice
-xslice6 vslice 0 slice_off fuse6 vref slice_off sample sample_b rst 0 slice_off q6 sense_slice
-xslice7 vslice 0 slice_off fuse7 vref slice_off sample sample_b rst 0 slice_off q7 sense_slice
-xslice8 vslice 0 slice_off fuse8 vref slice_off sample sample_b rst 0 slice_off q8 sense_slice
-xslice9 vslice 0 slice_off fuse9 vref slice_off sample sample_b rst 0 slice_off q9 sense_slice
+* pbias and settle_b held at the supply
+xslice0 vslice 0 slice_off fuse0 vref slice_off sample sample_b rst fire fire_b q0 sense_slice
+xslice1 vslice 0 slice_off fuse1 vref slice_off sample sample_b rst fire fire_b q1 sense_slice
+xslice2 vslice 0 slice_off fuse2 vref slice_off sample sample_b rst fire fire_b q2 sense_slice
+xslice3 vslice 0 slice_off fuse3 vref slice_off sample sample_b rst fire fire_b q3 sense_slice
+xslice4 vslice 0 slice_off fuse4 vref slice_off sample sample_b rst fire fire_b q4 sense_slice
+xslice5 vslice 0 slice_off fuse5 vref slice_off sample sample_b rst fire fire_b q5 sense_slice
+xslice6 vslice 0 slice_off fuse6 vref slice_off sample sample_b rst fire fire_b q6 sense_slice
+xslice7 vslice 0 slice_off fuse7 vref slice_off sample sample_b rst fire fire_b q7 sense_slice
+xslice8 vslice 0 slice_off fuse8 vref slice_off sample sample_b rst fire fire_b q8 sense_slice
+xslice9 vslice 0 slice_off fuse9 vref slice_off sample sample_b rst fire fire_b q9 sense_slice
 rfuse0 fuse0 0 150
 rfuse1 fuse1 0 150
 rfuse2 fuse2 0 150
@@ -144,7 +148,7 @@ alter ven dc = 0
 * Code 16 stands for tov. vref is read on a 0.5 ns grid, at the end of the sample window
 * (60 ns after the code change) and just before the next change (75 ns).
 save vref
-tran 0.5n 2020n
+tran 0.5n 2520n
 linearize v(vref)
 let steps = length(op1.codes)
 let sampled = vector(steps)
@@ -153,7 +157,7 @@ let wrong = vector(steps)
 let n = 0
 while n < steps
   let k = op1.codes[n]
-  let t_change = 100n + n * 80n
+  let t_change = 100n + n * 100n
   let i_sample = floor((t_change + 60n) / 0.5n + 0.5)
   let i_end = floor((t_change + 75n) / 0.5n + 0.5)
   let sampled[n] = v(vref)[i_sample]
