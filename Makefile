@@ -24,9 +24,11 @@ build/xschem/%.spice: xschem/%.sch
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/sense_slice.gds
+DRAWN := sense_slice bias
 
-build/layout/sense_slice.gds: layout/sense_slice.tcl
+layout: $(patsubst %,build/layout/%.gds,$(DRAWN))
+
+build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@
 

@@ -40,12 +40,4 @@ C {devices/lab_pin.sym} -20 500 0 0 {name=l18 sig_type=std_logic lab=bias_en_b}
 C {devices/lab_pin.sym} 20 530 0 1 {name=l19 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 20 500 0 1 {name=l20 sig_type=std_logic lab=vssa}
 T {Ties ibias to vssa when off, so the sink never draws from vdda} 90 475 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 700 -300 0 0 {name=Cpbias model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 700 -330 0 1 {name=l21 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 700 -270 0 1 {name=l22 sig_type=std_logic lab=vssa}
-T {Wire load estimate} 790 -325 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 700 -100 0 0 {name=Cibias model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 700 -130 0 1 {name=l23 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 700 -70 0 1 {name=l24 sig_type=std_logic lab=vssa}
-T {Wire load estimate} 790 -125 0 0 0.2 0.2 {}
 T {DIODE UNIT AND ENABLE} -100 -450 0 0 0.3 0.3 {}
