@@ -15,6 +15,16 @@ Sense path
   by about 80 mV, and the fuse side (200 ohm) and the vref side (10 kohm) absorb that charge
   unequally, so the latch showed -7.2 mV of systematic offset at tt and -11.9 mV at fast. Fix:
   0.3u/0.5u gates, -2.75 mV at tt and -4.75 mV at fast.
+- **Drawn slice favoured n2 through its control tracks.** In the first layout the fire track ran
+  beside n2's outer cross-coupling track, fire_b crossed the channel over n2's metal 2, and foot1
+  returned beside n1's outer track. The extracted slice coupled fire 0.18 fF into n2 against
+  0.05 fF into n1, and the feet 0.60 fF into n1 against 0.45 fF into n2. With the same mismatch
+  seeds this moved every sample's offset by +2.6 to +6.9 mV, which hid the circuit's own negative
+  offset (means of +0.1 to +5.2 mV over 30 samples). Fix: a twin fire track under the lower half
+  with the feet below it, fire_b taken down both sides and joined under the feet, and both legs
+  of the central crossing strapped in metal 1 and metal 2. Every control net now couples into n1
+  and n2 within 6%, and the means lie between -1.1 and -3.9 mV, near the schematic's -0.25 to
+  -5.75 mV at nominal.
 - **Bench sink mirror too short.** A 1 um long sink let the weak current range from 18.5 to 23 uA
   as the ibias pin moved from 0.29 to 0.59 V across corners. Fix: 8 um long sink devices in every
   bench (19.0 to 20.4 uA).

@@ -129,11 +129,17 @@ proc latch_half {channel_mirror} {
     via1 -1.09 6.15
     set ::mirror_x [expr {$channel_mirror * $::mirror_x}]
 
-    # Central crossing, n1 in metal 1 and n2 in metal 2, both through the center point
+    # Central crossing, where n2 jogs through the center point in metal 2 over n1's metal 1.
+    # Above the jog both legs are strapped in metal 1 and metal 2, so the wires beside the
+    # channel meet the same layers of n1 and n2.
     wire m1 -0.40 2.10 -0.40 0.0
     wire m1 -0.40 0.0 0.0 0.0
-    wire m1 0.40 2.10 0.40 1.65
+    wire m2 -0.40 1.65 -0.40 0.52
+    via1 -0.40 1.65
+    via1 -0.40 0.52
+    wire m1 0.40 2.10 0.40 0.52
     via1 0.40 1.65
+    via1 0.40 0.52
     wire m2 0.40 1.65 0.40 0.0
     wire m2 0.40 0.0 0.0 0.0
 
@@ -154,22 +160,25 @@ set mirror_x 1
 set mirror_y 1
 
 # HEAD SWITCH
-# Two fingers of 0.5u on the axis of the central channel, one each side
+# Two fingers of 0.5u on the axis of the central channel, one each side. The gate contacts
+# sit level with the strapped legs, and fire_b runs down both sides to meet under the feet,
+# because a run across the channel would pass over n2's jog.
 foreach side {-1 1} {
     set mirror_x $side
     rect pdiff 2.60 -0.25 3.78 0.25
-    rect poly 2.94 -0.43 3.44 0.62
+    rect poly 2.94 -0.43 3.44 0.77
     strip pdc 2.75 -0.18 0.18
     strip pdc 3.63 -0.18 0.18
-    poly_contact 3.19 0.47
+    poly_contact 3.19 0.62
     wire m1 1.72 0.0 2.75 0.0
-    landing 3.19 0.47
-    via_stack 3.19 0.47
+    landing 3.19 0.62
+    via_stack 3.19 0.62
     wire m1 3.63 0.0 3.63 -2.50
     via1 3.63 -2.50
+    wire m3 3.19 0.62 3.19 -8.9
 }
 set mirror_x 1
-wire m3 -3.19 0.47 3.19 0.47
+wire m3 -3.19 -8.9 3.19 -8.9
 
 # FEET
 # One finger each at the outer ends of the upper NMOS row, gates on fire
@@ -185,10 +194,20 @@ foreach side {-1 1} {
     via1 3.83 9.4
 }
 set mirror_x 1
-wire m2 -3.415 7.0 3.415 7.0 0.3
 
-# Each foot runs down its own side in metal 3 and back under the lower row
-foreach {side level} {-1 -7.0 1 -7.6} {
+# The fire track over the upper half has a twin under the lower half, so n2's outer
+# cross-coupling track above and n1's below each lie beside fire.
+foreach y {7.0 -7.0} {
+    wire m2 -4.8 $y 4.8 $y 0.3
+}
+foreach x {-4.8 4.8} {
+    wire m3 $x 7.0 $x -7.0
+    via2 $x 7.0
+    via2 $x -7.0
+}
+
+# Each foot runs down its own side in metal 3 and back under the lower fire track
+foreach {side level} {-1 -7.6 1 -8.2} {
     set mirror_x $side
     via1 2.0 5.02
     wire m2 2.0 5.02 4.2 5.02 0.3
@@ -292,17 +311,17 @@ wire m2 -9.6 9.4 9.6 9.4 0.4
 wire m2 -15.3 -2.50 9.6 -2.50 0.3
 
 # Substrate ties under the vssa rails, top and bottom, joined at both ends in metal 3
-wire m2 -9.6 -8.3 9.6 -8.3 0.4
-foreach y {9.4 -8.3} {
+wire m2 -9.6 -8.9 9.6 -8.9 0.4
+foreach y {9.4 -8.9} {
     rect psd -9.6 [expr {$y - 0.25}] 9.6 [expr {$y + 0.25}]
     rect psc -9.5 [expr {$y - 0.08}] 9.5 [expr {$y + 0.08}]
     rect m1 -9.55 [expr {$y - 0.13}] 9.55 [expr {$y + 0.13}]
     foreach x {-9.0 -5.0 -1.0 1.0 5.0 9.0} { via1 $x $y }
 }
 foreach x {-9.7 9.7} {
-    wire m3 $x 9.4 $x -8.3
+    wire m3 $x 9.4 $x -8.9
     via2 $x 9.4
-    via2 $x -8.3
+    via2 $x -8.9
 }
 
 # WEAK PAIR AND STRONG DEVICE
@@ -350,7 +369,7 @@ port_label sample metal2 0.0 8.2
 port_label sample_b metal2 0.0 7.6
 port_label rst metal2 0.0 8.8
 port_label fire metal2 0.0 7.0
-port_label fire_b metal3 2.5 0.47
+port_label fire_b metal3 0.0 -8.9
 port_label q metal1 -7.08 3.0
 
 # OUTPUT
