@@ -17,46 +17,53 @@ ven en_src 0 0
 ren en_src en_b 1.5k
 
 * CODE AND OVERRANGE DRIVE
-* One code every 100 ns from 100 ns: 15 0 7 8 1 14 2 13 3 12 4 11 5 10 6 9 tov 0 tov 15 8 0 8 7
-vcode0 code0_src 0 pwl(0 0 100n 0 100.1n {vdd} 200n {vdd} 200.1n 0 300n 0 300.1n {vdd} 400n {vdd}
-+ 400.1n 0 500n 0 500.1n {vdd} 600n {vdd} 600.1n 0 800n 0 800.1n {vdd} 1000n {vdd} 1000.1n 0 1200n
-+ 0 1200.1n {vdd} 1400n {vdd} 1400.1n 0 1600n 0 1600.1n {vdd} 1800n {vdd} 1800.1n 0 2000n 0
-+ 2000.1n {vdd} 2100n {vdd} 2100.1n 0 2400n 0 2400.1n {vdd})
-vcode0_b code0_b_src 0 pwl(0 {vdd} 100n {vdd} 100.1n 0 200n 0 200.1n {vdd} 300n {vdd} 300.1n 0
-+ 400n 0 400.1n {vdd} 500n {vdd} 500.1n 0 600n 0 600.1n {vdd} 800n {vdd} 800.1n 0 1000n 0 1000.1n
-+ {vdd} 1200n {vdd} 1200.1n 0 1400n 0 1400.1n {vdd} 1600n {vdd} 1600.1n 0 1800n 0 1800.1n {vdd}
-+ 2000n {vdd} 2000.1n 0 2100n 0 2100.1n {vdd} 2400n {vdd} 2400.1n 0)
-vcode1 code1_src 0 pwl(0 0 100n 0 100.1n {vdd} 200n {vdd} 200.1n 0 300n 0 300.1n {vdd} 400n {vdd}
-+ 400.1n 0 600n 0 600.1n {vdd} 800n {vdd} 800.1n 0 900n 0 900.1n {vdd} 1000n {vdd} 1000.1n 0 1200n
-+ 0 1200.1n {vdd} 1300n {vdd} 1300.1n 0 1400n 0 1400.1n {vdd} 1600n {vdd} 1600.1n 0 2000n 0
-+ 2000.1n {vdd} 2100n {vdd} 2100.1n 0 2400n 0 2400.1n {vdd})
-vcode1_b code1_b_src 0 pwl(0 {vdd} 100n {vdd} 100.1n 0 200n 0 200.1n {vdd} 300n {vdd} 300.1n 0
-+ 400n 0 400.1n {vdd} 600n {vdd} 600.1n 0 800n 0 800.1n {vdd} 900n {vdd} 900.1n 0 1000n 0 1000.1n
-+ {vdd} 1200n {vdd} 1200.1n 0 1300n 0 1300.1n {vdd} 1400n {vdd} 1400.1n 0 1600n 0 1600.1n {vdd}
-+ 2000n {vdd} 2000.1n 0 2100n 0 2100.1n {vdd} 2400n {vdd} 2400.1n 0)
-vcode2 code2_src 0 pwl(0 0 100n 0 100.1n {vdd} 200n {vdd} 200.1n 0 300n 0 300.1n {vdd} 400n {vdd}
-+ 400.1n 0 600n 0 600.1n {vdd} 700n {vdd} 700.1n 0 800n 0 800.1n {vdd} 900n {vdd} 900.1n 0 1000n 0
-+ 1000.1n {vdd} 1200n {vdd} 1200.1n 0 1300n 0 1300.1n {vdd} 1400n {vdd} 1400.1n 0 1500n 0 1500.1n
-+ {vdd} 1600n {vdd} 1600.1n 0 2000n 0 2000.1n {vdd} 2100n {vdd} 2100.1n 0 2400n 0 2400.1n {vdd})
-vcode2_b code2_b_src 0 pwl(0 {vdd} 100n {vdd} 100.1n 0 200n 0 200.1n {vdd} 300n {vdd} 300.1n 0
-+ 400n 0 400.1n {vdd} 600n {vdd} 600.1n 0 700n 0 700.1n {vdd} 800n {vdd} 800.1n 0 900n 0 900.1n
-+ {vdd} 1000n {vdd} 1000.1n 0 1200n 0 1200.1n {vdd} 1300n {vdd} 1300.1n 0 1400n 0 1400.1n {vdd}
-+ 1500n {vdd} 1500.1n 0 1600n 0 1600.1n {vdd} 2000n {vdd} 2000.1n 0 2100n 0 2100.1n {vdd} 2400n
+* One code every 100 ns from 100 ns: 8 4 2 1 15 0 7 8 1 14 2 13 3 12 4 11 5 10 6 9 tov 0 tov 15 8 0 8 7.
+* The first four are the ri search, so the latch heads carry the levels of a running search when
+* the high codes come.
+vcode0 code0_src 0 pwl(0 0 400n 0 400.1n {vdd} 600n {vdd} 600.1n 0 700n 0 700.1n {vdd} 800n {vdd}
++ 800.1n 0 900n 0 900.1n {vdd} 1000n {vdd} 1000.1n 0 1200n 0 1200.1n {vdd} 1400n {vdd} 1400.1n 0
++ 1600n 0 1600.1n {vdd} 1800n {vdd} 1800.1n 0 2000n 0 2000.1n {vdd} 2200n {vdd} 2200.1n 0 2400n 0
++ 2400.1n {vdd} 2500n {vdd} 2500.1n 0 2800n 0 2800.1n {vdd})
+vcode0_b code0_b_src 0 pwl(0 {vdd} 400n {vdd} 400.1n 0 600n 0 600.1n {vdd} 700n {vdd} 700.1n 0
++ 800n 0 800.1n {vdd} 900n {vdd} 900.1n 0 1000n 0 1000.1n {vdd} 1200n {vdd} 1200.1n 0 1400n 0
++ 1400.1n {vdd} 1600n {vdd} 1600.1n 0 1800n 0 1800.1n {vdd} 2000n {vdd} 2000.1n 0 2200n 0 2200.1n
++ {vdd} 2400n {vdd} 2400.1n 0 2500n 0 2500.1n {vdd} 2800n {vdd} 2800.1n 0)
+vcode1 code1_src 0 pwl(0 0 300n 0 300.1n {vdd} 400n {vdd} 400.1n 0 500n 0 500.1n {vdd} 600n {vdd}
++ 600.1n 0 700n 0 700.1n {vdd} 800n {vdd} 800.1n 0 1000n 0 1000.1n {vdd} 1200n {vdd} 1200.1n 0
++ 1300n 0 1300.1n {vdd} 1400n {vdd} 1400.1n 0 1600n 0 1600.1n {vdd} 1700n {vdd} 1700.1n 0 1800n 0
++ 1800.1n {vdd} 2000n {vdd} 2000.1n 0 2400n 0 2400.1n {vdd} 2500n {vdd} 2500.1n 0 2800n 0 2800.1n
++ {vdd})
+vcode1_b code1_b_src 0 pwl(0 {vdd} 300n {vdd} 300.1n 0 400n 0 400.1n {vdd} 500n {vdd} 500.1n 0
++ 600n 0 600.1n {vdd} 700n {vdd} 700.1n 0 800n 0 800.1n {vdd} 1000n {vdd} 1000.1n 0 1200n 0
++ 1200.1n {vdd} 1300n {vdd} 1300.1n 0 1400n 0 1400.1n {vdd} 1600n {vdd} 1600.1n 0 1700n 0 1700.1n
++ {vdd} 1800n {vdd} 1800.1n 0 2000n 0 2000.1n {vdd} 2400n {vdd} 2400.1n 0 2500n 0 2500.1n {vdd}
++ 2800n {vdd} 2800.1n 0)
+vcode2 code2_src 0 pwl(0 0 200n 0 200.1n {vdd} 300n {vdd} 300.1n 0 500n 0 500.1n {vdd} 600n {vdd}
++ 600.1n 0 700n 0 700.1n {vdd} 800n {vdd} 800.1n 0 1000n 0 1000.1n {vdd} 1100n {vdd} 1100.1n 0
++ 1200n 0 1200.1n {vdd} 1300n {vdd} 1300.1n 0 1400n 0 1400.1n {vdd} 1600n {vdd} 1600.1n 0 1700n 0
++ 1700.1n {vdd} 1800n {vdd} 1800.1n 0 1900n 0 1900.1n {vdd} 2000n {vdd} 2000.1n 0 2400n 0 2400.1n
++ {vdd} 2500n {vdd} 2500.1n 0 2800n 0 2800.1n {vdd})
+vcode2_b code2_b_src 0 pwl(0 {vdd} 200n {vdd} 200.1n 0 300n 0 300.1n {vdd} 500n {vdd} 500.1n 0
++ 600n 0 600.1n {vdd} 700n {vdd} 700.1n 0 800n 0 800.1n {vdd} 1000n {vdd} 1000.1n 0 1100n 0
++ 1100.1n {vdd} 1200n {vdd} 1200.1n 0 1300n 0 1300.1n {vdd} 1400n {vdd} 1400.1n 0 1600n 0 1600.1n
++ {vdd} 1700n {vdd} 1700.1n 0 1800n 0 1800.1n {vdd} 1900n {vdd} 1900.1n 0 2000n 0 2000.1n {vdd}
++ 2400n {vdd} 2400.1n 0 2500n 0 2500.1n {vdd} 2800n {vdd} 2800.1n 0)
+vcode3 code3_src 0 pwl(0 0 100n 0 100.1n {vdd} 200n {vdd} 200.1n 0 500n 0 500.1n {vdd} 600n {vdd}
++ 600.1n 0 800n 0 800.1n {vdd} 900n {vdd} 900.1n 0 1000n 0 1000.1n {vdd} 1100n {vdd} 1100.1n 0
++ 1200n 0 1200.1n {vdd} 1300n {vdd} 1300.1n 0 1400n 0 1400.1n {vdd} 1500n {vdd} 1500.1n 0 1600n 0
++ 1600.1n {vdd} 1700n {vdd} 1700.1n 0 1800n 0 1800.1n {vdd} 1900n {vdd} 1900.1n 0 2000n 0 2000.1n
++ {vdd} 2200n {vdd} 2200.1n 0 2400n 0 2400.1n {vdd} 2600n {vdd} 2600.1n 0 2700n 0 2700.1n {vdd}
++ 2800n {vdd} 2800.1n 0)
+vcode3_b code3_b_src 0 pwl(0 {vdd} 100n {vdd} 100.1n 0 200n 0 200.1n {vdd} 500n {vdd} 500.1n 0
++ 600n 0 600.1n {vdd} 800n {vdd} 800.1n 0 900n 0 900.1n {vdd} 1000n {vdd} 1000.1n 0 1100n 0
++ 1100.1n {vdd} 1200n {vdd} 1200.1n 0 1300n 0 1300.1n {vdd} 1400n {vdd} 1400.1n 0 1500n 0 1500.1n
++ {vdd} 1600n {vdd} 1600.1n 0 1700n 0 1700.1n {vdd} 1800n {vdd} 1800.1n 0 1900n 0 1900.1n {vdd}
++ 2000n {vdd} 2000.1n 0 2200n 0 2200.1n {vdd} 2400n {vdd} 2400.1n 0 2600n 0 2600.1n {vdd} 2700n
++ {vdd} 2700.1n 0 2800n 0 2800.1n {vdd})
+vover over_src 0 pwl(0 0 2100n 0 2100.1n {vdd} 2200n {vdd} 2200.1n 0 2300n 0 2300.1n {vdd} 2400n
 + {vdd} 2400.1n 0)
-vcode3 code3_src 0 pwl(0 0 100n 0 100.1n {vdd} 200n {vdd} 200.1n 0 400n 0 400.1n {vdd} 500n {vdd}
-+ 500.1n 0 600n 0 600.1n {vdd} 700n {vdd} 700.1n 0 800n 0 800.1n {vdd} 900n {vdd} 900.1n 0 1000n 0
-+ 1000.1n {vdd} 1100n {vdd} 1100.1n 0 1200n 0 1200.1n {vdd} 1300n {vdd} 1300.1n 0 1400n 0 1400.1n
-+ {vdd} 1500n {vdd} 1500.1n 0 1600n 0 1600.1n {vdd} 1800n {vdd} 1800.1n 0 2000n 0 2000.1n {vdd}
-+ 2200n {vdd} 2200.1n 0 2300n 0 2300.1n {vdd} 2400n {vdd} 2400.1n 0)
-vcode3_b code3_b_src 0 pwl(0 {vdd} 100n {vdd} 100.1n 0 200n 0 200.1n {vdd} 400n {vdd} 400.1n 0
-+ 500n 0 500.1n {vdd} 600n {vdd} 600.1n 0 700n 0 700.1n {vdd} 800n {vdd} 800.1n 0 900n 0 900.1n
-+ {vdd} 1000n {vdd} 1000.1n 0 1100n 0 1100.1n {vdd} 1200n {vdd} 1200.1n 0 1300n 0 1300.1n {vdd}
-+ 1400n {vdd} 1400.1n 0 1500n 0 1500.1n {vdd} 1600n {vdd} 1600.1n 0 1800n 0 1800.1n {vdd} 2000n
-+ {vdd} 2000.1n 0 2200n 0 2200.1n {vdd} 2300n {vdd} 2300.1n 0 2400n 0 2400.1n {vdd})
-vover over_src 0 pwl(0 0 1700n 0 1700.1n {vdd} 1800n {vdd} 1800.1n 0 1900n 0 1900.1n {vdd} 2000n
-+ {vdd} 2000.1n 0)
-vover_b over_b_src 0 pwl(0 {vdd} 1700n {vdd} 1700.1n 0 1800n 0 1800.1n {vdd} 1900n {vdd} 1900.1n 0
-+ 2000n 0 2000.1n {vdd})
+vover_b over_b_src 0 pwl(0 {vdd} 2100n {vdd} 2100.1n 0 2200n 0 2200.1n {vdd} 2300n {vdd} 2300.1n 0
++ 2400n 0 2400.1n {vdd})
 
 rcode0 code0_src code0 1.5k
 rcode0_b code0_b_src code0_b 1.5k
@@ -136,7 +143,7 @@ let taps[16] = v(tov)
 let ideal = (vector(17) + 0.5) / 32 * vsup
 let ideal[16] = 24 / 32 * vsup
 let tap_error_mv = vecmax(abs(taps - ideal)) * 1e3
-compose codes values 15 0 7 8 1 14 2 13 3 12 4 11 5 10 6 9 16 0 16 15 8 0 8 7
+compose codes values 8 4 2 1 15 0 7 8 1 14 2 13 3 12 4 11 5 10 6 9 16 0 16 15 8 0 8 7
 
 * POWER-DOWN
 alter ven dc = $&vsup
@@ -148,7 +155,7 @@ alter ven dc = 0
 * Code 16 stands for tov. vref is read on a 0.5 ns grid, at the end of the sample window
 * (60 ns after the code change) and just before the next change (75 ns).
 save vref
-tran 0.5n 2520n
+tran 0.5n 2920n
 linearize v(vref)
 let steps = length(op1.codes)
 let sampled = vector(steps)

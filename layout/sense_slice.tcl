@@ -276,10 +276,10 @@ foreach side {-1 1} {
     poly_contact 8.90 4.72
 
     # Sampling PMOS: n1, sample_p, fuse
-    rect pdiff 8.24 2.1 9.49 2.4
-    strip pdc 8.39 2.17 2.33
-    strip pdc 9.34 2.17 2.33
-    rect poly 8.65 1.92 9.15 2.83
+    rect pdiff 8.24 1.4 9.49 2.4
+    strip pdc 8.39 1.47 2.33
+    strip pdc 9.34 1.47 2.33
+    rect poly 8.65 1.22 9.15 2.83
     poly_contact 8.88 2.68
     landing 8.88 2.68
 

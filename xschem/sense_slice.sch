@@ -39,18 +39,18 @@ C {devices/lab_pin.sym} -20 -100 0 0 {name=l14 sig_type=std_logic lab=sample}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l15 sig_type=std_logic lab=fuse}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l16 sig_type=std_logic lab=vssa}
 T {L=0.5u, where the reverse short-channel effect lowers the thresholds. Passes 0 to 0.9 V at slow, 93 kohm at worst} 90 -125 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=Msample_p1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=Msample_p1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 1 {name=l17 sig_type=std_logic lab=fuse}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l18 sig_type=std_logic lab=sample_b}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l19 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l20 sig_type=std_logic lab=vdda}
-T {Narrow, to keep the injected charge small} 90 75 0 0 0.2 0.2 {}
+T {NMOS narrow, to keep the injected charge small. PMOS 1u: near the overrange tap it conducts alone, and its charge offsets the NMOS's} 90 75 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=Msample_n2 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l21 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l22 sig_type=std_logic lab=sample}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l23 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l24 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=Msample_p2 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=Msample_p2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 470 0 1 {name=l25 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l26 sig_type=std_logic lab=sample_b}
 C {devices/lab_pin.sym} 20 530 0 1 {name=l27 sig_type=std_logic lab=n2}
