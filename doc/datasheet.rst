@@ -166,12 +166,207 @@ Ripple
 ------
 
 Ripple of 100 MHz sits on vdda and vssa in antiphase. The ripple bench clocks at 48.5 MHz, so the
-read decision sees the ripple phase opposite to the last rb decision, and the locked phases 0, 60
-and 120 degrees are also run in the opposite polarity (180, 240, 300) as a project row. At 80 mV
-every word is right, with at least 25.9 mV of window (fast, 60 degrees). The 150 mV stretch row is
-met too, but with only 6.5 mV of window at fast, 60 degrees. An earlier run, before the switched
-rail and the shunt option, read two bits wrong at fast, 0 degrees (window -2.7 mV), so the stretch
-margin is not robust. The opposite polarity is not run at 150 mV.
+read decision sees the ripple phase opposite to the last rb decision. The locked phases 0, 60 and
+120 degrees run at 80 and 150 mV, and their opposite polarities (180, 240 and 300 degrees) as
+project rows. The fuse node follows vssa through its fuse, and vref follows its tap through two mux
+gates within the ripple period, so what remains is the share of the supply difference that each
+tap carries, which calibration tracks at low frequency but not at 100 MHz.
+
+``make ripple-sweep`` runs twelve phases at the fast corner, where the window is smallest, at 80
+and 150 mV p-p (schematic netlists with the extracted slice and bias block). Every word was right.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase (degrees)
+     - Window at 80 mV (mV)
+     - c_rb at 80 mV
+     - Window at 150 mV (mV)
+     - c_rb at 150 mV
+   * - 0
+     - 86.7
+     - 5
+     - 79.0
+     - 5
+   * - 30
+     - 92.8
+     - 5
+     - 90.2
+     - 5
+   * - 60
+     - 90.3
+     - 5
+     - 90.8
+     - 5
+   * - 90
+     - 86.1
+     - 5
+     - 82.9
+     - 5
+   * - 120
+     - 82.8
+     - 5
+     - 76.7
+     - 5
+   * - 150
+     - 81.4
+     - 5
+     - 74.0
+     - 5
+   * - 180
+     - 82.2
+     - 5
+     - 75.6
+     - 5
+   * - 210
+     - 85.1
+     - 5
+     - 81.1
+     - 5
+   * - 240
+     - 89.4
+     - 5
+     - 45.7
+     - 6
+   * - 270
+     - 53.0
+     - 6
+     - 56.6
+     - 6
+   * - 300
+     - 57.7
+     - 6
+     - 65.4
+     - 6
+   * - 330
+     - 83.1
+     - 5
+     - 69.7
+     - 6
+
+At fast the blown replica sits 10 to 12 mV under tap 6, so ripple in the rb decisions can move
+c_rb from 5 to 6 and the read code from 2 to 3. The window then falls to 53.0 mV at 80 mV and to
+45.7 mV at 150 mV, still with every bit right. Before the reference path was rebuilt, 80 mV left
+25.9 mV and 150 mV left 6.5 mV (fast, 60 degrees).
+
+Corner crossings
+----------------
+
+The locked corners leave out some crossings of the specification's ranges. ``make crossings`` runs
+each block's shortest bench and one whole read at them, through crossings/lomtrim_crossings.toml,
+which adds these corners to the project's configuration (schematic netlists with the extracted
+slice and bias block). Every row was met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Read (c_rb, code, window mV)
+     - vref settling, history (mV)
+     - Offset sigma (mV)
+     - Non-overlap (ns)
+     - Weakest gate (uS)
+   * - ss, 1.08 V, 105 C, wcs
+     - 10, 5, 102.3
+     - 1.87, 0.18
+     - 2.18
+     - 2.32
+     - 117
+   * - ff, 1.08 V, 105 C, bcs
+     - 6, 3, 69.1
+     - 1.04, 0.82
+     - 2.48
+     - 1.45
+     - 184
+   * - ff, 1.32 V, -40 C, bcs
+     - 8, 4, 86.0
+     - 0.13, 0.17
+     - 2.40
+     - 0.91
+     - 395
+   * - ss, 1.08 V, -40 C, bcs
+     - 9, 4, 102.2
+     - 0.68, 0.20
+     - 2.11
+     - 1.89
+     - 90
+   * - ff, 1.32 V, 105 C, wcs
+     - 9, 4, 133.5
+     - 0.70, 0.66
+     - 2.78
+     - 1.16
+     - 412
+   * - sf, 1.08 V, -40 C
+     - 12, 6, 121.6
+     - 0.34, 0.20
+     - 2.14
+     - 1.60
+     - 135
+   * - fs, 1.08 V, -40 C
+     - 13, 6, 122.5
+     - 0.48, 0.22
+     - 2.19
+     - 1.61
+     - 137
+   * - sf, 1.08 V, 105 C
+     - 8, 4, 90.6
+     - 0.98, 0.48
+     - 2.33
+     - 1.81
+     - 151
+   * - fs, 1.08 V, 105 C
+     - 8, 4, 88.8
+     - 1.07, 0.35
+     - 2.36
+     - 1.85
+     - 149
+
+The slice reads every fuse against vref from 60 to 900 mV at each crossing, leaks at most 5.97 nA
+(ff, 1.32 V, 105 C, wcs), and ladder and mux leak at most 18.1 nA there. The offset is the
+untrimmed sigma of 30 samples at 0.25 V. The first run of the crossings, before the ladder bench
+fired its latches and before the sampling PMOS grew to 1u, missed vref_settling at ss, -40 C, bcs
+(7.3 mV) and fs, -40 C (7.2 mV), on the first, cold step of the bench. Both are in the design
+failures.
+
+The window over the supply at ff, 105 C, bcs (DR-11), from the same target:
+
+.. list-table::
+   :header-rows: 1
+
+   * - vdda (V)
+     - 1.08
+     - 1.11
+     - 1.14
+     - 1.17
+     - 1.20
+     - 1.23
+     - 1.26
+     - 1.29
+     - 1.32
+   * - Window (mV)
+     - 69.1
+     - 67.0
+     - 64.6
+     - 62.2
+     - 59.6
+     - 57.0
+     - 90.9
+     - 91.5
+     - 89.8
+   * - c_rb
+     - 6
+     - 6
+     - 6
+     - 6
+     - 6
+     - 6
+     - 5
+     - 5
+     - 5
+
+Below 1.26 V the blown replica lies above tap 6 and c_rb is 6, and the window is smallest at
+1.23 V (57.0 mV), where the plan's analysis put it at 53 mV. The stretch row window_slip, against
+the tap one code above, reads 19.0 mV there.
 
 Leakage budget
 --------------

@@ -59,6 +59,20 @@ Reference path
   sits low leaks tens of nA from the bus into a low fuse node (or from a blown one into the bus), so
   the error follows the data. Fix: a foot for each side, which leaves each source floating behind an
   off device. The error fell to 0.7 mV.
+- **Latch head charged from the bus near the overrange tap.** With the drawn slice the sampled
+  vref at slow stayed 2.4 mV short on the overrange tap. Cause: with n1 low and n2 near 0.8 V the
+  n2-side latch PMOS conducts, so the head node follows n2 and the bus charges it too, about 15 fF
+  in the drawn slice against 4 fF in the schematic, and at 0.8 V on a 1.08 V supply only the
+  sampling PMOS conducts (0.3u/0.5u, about 140 kohm at slow). Tying the dummies' gates to the rails
+  in a copy of the extracted netlist changed nothing (2.3 mV). A 0.6u sampling PMOS gave 1.3 mV and
+  a 1u one 1.06 mV at slow and 1.87 mV at ss, 1.08 V, 105 C. Fix: 1u, which also cancels more of
+  the NMOS's injected charge (nominal offsets of -0.25 to -2.75 mV extracted, against -0.25 to
+  -5.75 mV on the old schematic). The NMOS stays 0.3u, since a 0.6u one doubled the offset.
+- **Ladder bench that never fired the latches.** The bench held fire low, so the latch heads sat
+  wherever the reset left them, and its first step, code 15 from power-up, found a cold head and
+  read 7.3 mV at ss, -40 C, bcs and fs, -40 C in the first run of the crossings. Neither happens in
+  a read: the latches fire in every decision and the first high code comes after the ri search.
+  Fix: the bench fires the latches in every step and begins with the ri search's codes.
 - **Stale slice load in the ladder bench.** The bench first loaded the bus with a stand-in of ten
   2u/2u gates and 20 fF, copied from the plan rather than from the drawn slice (0.3u/0.5u gates,
   latch and buffers). It read 1.2 to 1.3 mV of history, which passed the row and hid the miss above.
