@@ -28,7 +28,7 @@ DRAWN := sense_slice bias
 
 layout: $(patsubst %,build/layout/%.gds,$(DRAWN))
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/shapes.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@
 

@@ -9,35 +9,11 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Contact column on a diffusion strip, centered at x
-proc strip {type x y1 y2} {
-    rect $type [expr {$x - 0.08}] $y1 [expr {$x + 0.08}] $y2
-    rect m1 [expr {$x - 0.08}] [expr {$y1 - 0.05}] [expr {$x + 0.08}] [expr {$y2 + 0.05}]
-}
-
-proc poly_contact {x y} {
-    rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect pc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.08}] [expr {$x + 0.13}] [expr {$y + 0.08}]
-}
+source layout/shapes.tcl
 
 # Metal 1 landing for a lone contact, laid along x to meet the minimum area
 proc landing {x y} {
     rect m1 [expr {$x - 0.22}] [expr {$y - 0.105}] [expr {$x + 0.22}] [expr {$y + 0.105}]
-}
-
-proc wire {layer x1 y1 x2 y2 {width 0.2}} {
-    set half [expr {$width / 2.0}]
-    if {$y1 == $y2} {
-        rect $layer [expr {min($x1, $x2) - $half}] [expr {$y1 - $half}] [expr {max($x1, $x2) + $half}] [expr {$y1 + $half}]
-    } else {
-        rect $layer [expr {$x1 - $half}] [expr {min($y1, $y2) - $half}] [expr {$x1 + $half}] [expr {max($y1, $y2) + $half}]
-    }
-}
-
-proc port_label {name layer x y} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
 }
 
 # NMOS ROW

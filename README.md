@@ -13,9 +13,12 @@ dynamic shift register of clocked inverters. This is the abnormal-leakage sensor
 "Abnormal leakage current suppression scheme for low standby current SRAM" (title in translation),
 section "Circuit configuration and operation", with the cell supply line replaced by a fuse.
 
-VREF comes from a 16-tap rppd ladder over the lower half of the supply. A SystemVerilog controller
-runs a 4-bit binary search of the ladder against each replica (200 ohm and 20 kohm) and sets VREF
-at the mid code, so every threshold tracks the fuse material, the sense current and the supply.
+VREF comes from a 16-tap rppd ladder of 15 kohm over the lower half of the supply, through a
+two-level mux. A SystemVerilog controller runs a 4-bit binary search of the ladder against each
+replica (200 ohm and 20 kohm) and sets VREF at the mid code, so every threshold tracks the fuse
+material, the sense current and the supply. Each decision takes five clock cycles, with the
+sampling gates open for 40 ns, so that the ten latch nodes draw their charge from the ladder and
+the sampled VREF settles within 2 mV of its tap at every code.
 
 ## Block diagram
 
@@ -27,7 +30,7 @@ at the mid code, so every threshold tracks the fuse material, the sense current 
  ladder ─ vref_mux ◄─ code, over ─┘        ▼
                                   shift_stage[k] ──► ... ──► sout
  clk ─► phase_gen ◄─ shift_en, pg    phi1/phi2 ▲
- clk, pg ─► controller ─► ctrl_buf ─► bias_en, settle, code, over, sample, rst, fire, load, shift_en, clr
+ clk, pg ─► controller ─► ctrl_buf ─► bias_en, settle, code, over, sample, rst_b, fire, load, shift_en, clr_b
                        └─► sen, valid, cal_fail
 ```
 
@@ -82,16 +85,25 @@ Two commands do all the set-up and work, from a clone with the kit in `$PDK_ROOT
   at typical. It prints the calibration codes, the word (d0 as bit 0) and the time from power-good
   to valid.
 - `make test` builds everything, runs the controller's testbench in Icarus and then
-  `signoff run signoff/lomtrim.toml`, and prints `signoff/pending`. CI runs `.ci/run`, which installs
-  what the build uses and calls `make test`.
+  `signoff run` on signoff/lomtrim.toml (the whole reader, kind models) and on
+  signoff/sense_slice.toml (the drawn slice and bias block, kind analog, with DRC, LVS and the
+  extracted netlist), and prints `signoff/pending`. CI runs `.ci/run`, which installs what the build
+  uses and calls `make test`.
+
+Outside CI, `make crossings` runs each block's shortest bench and one whole read at the crossings
+of the specification's ranges, `make ripple-sweep` runs twelve ripple phases at the fast corner, and
+`make plots` draws the layout picture in doc/. Their results are in the datasheet.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| xschem | Leaf cells: bias, sense_slice, ladder, vref_mux, phase_gen, shift_stage, ctrl_buf |
+| xschem | Leaf cells: bias, sense_slice, ladder, vref_mux, phase_gen, shift_stage, ctrl_buf, rail_gate |
+| layout | Magic Tcl scripts of the drawn cells (sense_slice, bias) and the layout picture's script |
 | spice | Levels above the leaf cells, and the controller's co-simulation wrapper with its bridges |
 | rtl | Controller, its d_cosim wrapper, the reset test and the testbench |
 | benches | ngspice decks, one per bench of the sign-off configuration |
-| signoff | Sign-off configuration, the locked limits and the pending list |
+| signoff | Sign-off configurations, the locked limits and the pending list |
+| crossings | Configuration of the corner crossings, used by `make crossings` |
+| tests | Planted faults (tests/faults) and the standby read-back deck (tests/cases) |
 | doc | Datasheet, design review, design failures |
