@@ -539,3 +539,20 @@ The standby row of the table predates the present bench, which simulates 6.1 us.
 ``signoff sim``, two at a time, each of its runs took 4.4 to 4.7 CPU-minutes (tt, slow, fast). The row
 standby_unequal_supplies adds a fourth run at fast, and standby_readback one run of 1.4 us at slow,
 0.7 CPU-minutes.
+
+Known limits
+------------
+
+- At slow (ss, 1.08 V, -40 C, wcs) the blown replica's node (about 552 mV) lies above the top tap
+  (about 519 mV), so the rb search returns 15 whatever rb does. This follows from the ladder's range
+  over the lower half of the supply. The read costs nothing by it (read code 7, window 165 mV), and
+  the overrange decision still tells an open rb from a good one. The chip model must reproduce it.
+- At fast the blown replica sits 10 to 12 mV under tap 6, so latch offset or supply ripple in the
+  rb decisions can move c_rb from 5 to 6. The read code then moves from 2 to 3 and the window falls
+  from about 90 to about 50 mV. The stretch row window_slip reports the window against the tap one
+  code above the read code at each corner.
+- A replica that is partly open (say 40 kohm) raises vref without reaching the overrange tap, and
+  blown data fuses near 15 kohm can then read intact at the fast corner. Two replicas cannot tell
+  this apart.
+- No figure comes from a chip model yet, and the controller has not been through the stock flow.
+  Both stand in the pending list.
