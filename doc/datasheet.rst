@@ -2,10 +2,13 @@ Lomtrim datasheet
 =================
 
 Lomtrim reads eight data fuses and two replica fuses at power-up and shifts them out as a ten-bit
-word for the trim bank of a SerDes lane. Every figure below comes from ngspice on the schematic
-netlists, with estimated wire loads, through ``signoff run signoff/lomtrim.toml`` (the CI run) or
-``signoff sim`` of one bench, as named. No layout is extracted yet, and no figure comes from the
-model, which is not built.
+word for the trim bank of a SerDes lane. Every figure below comes from ngspice. The sense slice and
+the bias block are drawn and simulated from their extracted layouts, and the other blocks from
+their schematic netlists with estimated wire loads. Unless a figure names another run, it is from
+the CI run of ``make test`` on a clean clone (``signoff run`` on signoff/lomtrim.toml and
+signoff/sense_slice.toml), which ended in SIGNOFF OPEN for the reader, with only the pending rows
+failing, and SIGNOFF PASS for the drawn slice. No figure comes from the chip model, which is not
+built.
 
 Operation
 ---------
@@ -78,8 +81,9 @@ typical resistors: 20.55 um (150 ohm), 27.83 um (200 ohm) and 42.40 um (300 ohm)
 Results
 -------
 
-Rows of the specification, from the CI run on the schematic (signoff run signoff/lomtrim.toml). Where a row runs at several corners
-or conditions, the worst value is given with the place where it occurred.
+Rows of the specification in the CI run. Where a row runs at several corners or conditions, the
+worst value is given with the place where it occurred. "Extracted" means the extracted slice and
+bias block with the other blocks' schematics.
 
 .. list-table::
    :header-rows: 1
@@ -91,42 +95,77 @@ or conditions, the worst value is given with the place where it occurred.
    * - read (bench read)
      - 0 bit errors
      - 0
-     - tt, slow, fast
+     - tt, slow, fast (extracted)
    * - read_inverse (bench read_inverse)
      - 0 bit errors
      - 0
-     - tt
-   * - read_ripple (bench ripple, 80 mV p-p, phases 0, 60, 120)
+     - tt (extracted)
+   * - read_ripple (bench ripple, 80 mV p-p, 0, 60, 120 degrees)
      - 0 bit errors
      - 0
-     - every corner; the smallest window was 25.9 mV (fast, 60 degrees)
+     - every corner, smallest window 82.2 mV at fast (extracted)
+   * - read_ripple_150, stretch (150 mV p-p)
+     - 0 bit errors
+     - 0
+     - every corner, smallest window 45.7 mV at fast, 240 degrees (extracted)
    * - valid_time (bench read)
      - 2000 ns
-     - 1235 ns
-     - every corner
+     - 1435 ns
+     - every corner (72 cycles)
    * - mean_current (bench blank)
      - 450 uA
-     - 217.3 uA
-     - tt
+     - 274.8 uA
+     - tt (extracted)
    * - standby_current (bench standby)
      - 200 nA
-     - 153.4 nA
-     - fast (signoff sim)
+     - 157.7 nA
+     - fast (extracted)
+   * - logic_leakage, stretch
+     - reported
+     - not measured
+     - the synthesised controller does not exist yet
    * - latch_offset (bench offset, 30 samples)
      - 8 mV sigma
-     - 4.80 mV
-     - tt
+     - 2.30 mV
+     - tt, extracted slice
    * - sense_window (bench window)
      - at least 40 mV
-     - 89.1 mV
-     - fast (92.8 mV at tt, 164.9 mV at slow)
+     - 89.8 mV
+     - fast (93.9 mV at tt, 164.9 mV at slow, extracted)
    * - logic_reset (bench reset)
      - 0 unknown outputs
      - 0
      - Icarus
 
 The rows model_code, logic_bench and the three flow rows have no bench yet and stand in the pending
-list.
+list. The drawn slice's own configuration holds the offset at the lowest decision level (vref
+0.1 V) and at the blown replica's level (402, 559 and 259 mV at tt, slow and fast) to 6 mV sigma:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extracted slice, 30 samples
+     - tt
+     - slow
+     - fast
+   * - offset_low, vref 0.1 V (mV sigma)
+     - 2.31
+     - 2.16
+     - 2.99
+   * - offset_rb, rb level (mV sigma)
+     - 2.45
+     - 3.36
+     - 2.78
+   * - latch_offset, vref 0.25 V (mV sigma)
+     - 2.30
+     - not run
+     - not run
+
+The locked row latch_offset samples the typical corner only. At the nine crossings (``make
+crossings``) its sigma at 0.25 V was 2.11 to 2.78 mV. The nominal offsets (no mismatch, ``signoff sim`` of the extracted slice) lie between -0.25 and
+-2.75 mV at the three levels and corners. Their sign is that of the sampling NMOS's injected
+charge, which the low-impedance fuse side takes more of than the vref side. The slice is 479 um2
+and the bias block 39 um2.
 
 Calibration at the corners (bench read):
 
@@ -138,29 +177,43 @@ Calibration at the corners (bench read):
      - c_rb
      - VREF code
      - Window (mV)
+     - Window one code up (mV)
+     - Mean current (uA)
    * - tt, 1.2 V, 27 C
      - 0
      - 10
      - 5
-     - 92.8
+     - 93.9
+     - 56.7
+     - 272.0
    * - slow, 1.08 V, -40 C, wcs
      - 0
      - 15
      - 7
      - 164.9
+     - 131.4
+     - 240.9
    * - fast, 1.32 V, 105 C, bcs
      - 0
      - 5
      - 2
-     - 89.1
+     - 89.8
+     - 49.0
+     - 303.0
+
+The mean current of the read runs covers the test pattern, where the blank bank (274.8 uA at tt) is
+the row's case. With mismatch on the whole circuit (10 fixed-seed samples at tt, rows
+window_mismatch and window_mismatch_decisions) every slice decided right and the smallest window
+was 90.4 mV. cal_fail stayed low on every good part that CI reads.
 
 Block rows of the project (CI run): one slice makes no wrong decision against vref from 60 to
-900 mV at any corner and leaks 5.5 nA at fast. The weakest mux gate conducts 90 uS at slow. The
-sampled vref moves by up to 6.6 mV (slow) and 3.9 mV (tt) with the previous code, against the
-project's 2 mV row, which is therefore unmet and pending (bench ladder with ten drawn slices on the bus,
-signoff sim at the three corners). Ladder and mux leak 16.5 nA at fast.
-The shift chain delivers its word at every corner with a phase gap of 1.08 ns at fast and 2.03 ns at
-slow. A broken replica (rb open, rb shorted, ri open) raises cal_fail at every corner.
+900 mV at any corner and leaks 5.97 nA at fast. The weakest mux gate conducts 90 uS at slow. With
+ten drawn slices firing on the bus, the sampled vref lies within 0.42, 1.06 and 0.55 mV of its
+settled tap at tt, slow and fast (row vref_settling, worst over every code and the overrange tap),
+and moves by at most 0.16, 0.23 and 0.49 mV with the previous code (row vref_history). Ladder and
+mux leak 18.1 nA at fast. The shift chain delivers its word at every corner with a phase gap of
+1.08 ns at fast and 2.03 ns at slow. A broken replica (rb open, rb shorted, ri open) raises
+cal_fail at every corner.
 
 Ripple
 ------
@@ -430,8 +483,8 @@ Standby current
 The standby bench reads the current as the charge drawn from vdda over five clk cycles, so every
 charge that the running clock moves in and out of vdda returns within the window and only the
 charge that is used up remains. Its windows sit before a read (pg rises at 1 us), 3 us after pg
-falls with clk still running, and with clk stopped. The figure is the largest of the three. The
-operating point is the power-down DC solution with clk low. Runs of ``signoff sim`` on the bench:
+falls with clk still running, and with clk stopped. The figure is the largest of the three. In the
+CI run:
 
 .. list-table::
    :header-rows: 1
@@ -440,38 +493,34 @@ operating point is the power-down DC solution with clk low. Runs of ``signoff si
      - Before (nA)
      - After (nA)
      - clk stopped (nA)
-     - Operating point (nA)
    * - tt, 1.2 V, 27 C
-     - 4.71
-     - 6.38
-     - 6.19
-     - 4.22
+     - 5.99
+     - 7.15
+     - 6.84
    * - slow, 1.08 V, -40 C
-     - 0.92
-     - 1.94
-     - 1.80
-     - 0.70
+     - 0.88
+     - 2.57
+     - 2.34
    * - fast, 1.32 V, 105 C
-     - 149.6
-     - 153.4
-     - 150.1
-     - 147.5
+     - 154.3
+     - 157.7
+     - 154.5
 
-The figure is 153.4 nA at fast. Before the read the windows lie 0.2 to 2.0 nA above the operating
-point, which is the clock's own charge in the phase generator and the tail of the mid-rail start.
-After a read the current falls only slowly back to the operating point, because the middle node of
-the ladder header, the switched code rail and the stack nodes of the buffers (pushed below vssa
-when their inputs fall) decay by leakage alone. Three microseconds after pg falls the after window
-still reads 1.0 nA (slow), 1.7 nA (tt) and 3.8 nA (fast) above the before window, so the figure is
-slightly pessimistic.
+The figure is 157.7 nA at fast. A power-down operating point with clk low (``signoff sim``, before
+the sampling PMOS grew to 1u) gave 4.2, 0.7 and 147.5 nA, so the windows before a read lie a few nA
+above it, which is the clock's own charge in the phase generator and the tail of the mid-rail
+start. After a read the current falls only slowly back, because the middle node of the ladder
+header, the switched code rail and the stack nodes of the buffers (pushed below vssa when their
+inputs fall) decay by leakage alone. Three microseconds after pg falls the after window still reads
+1.2 to 3.4 nA above the before window, so the figure is slightly pessimistic.
 
 The measurement is checked by the row standby_readback: 2.3 mm of rhigh from vdda to vssa draws
-99.70 nA at slow while the reader stays powered down, and the bench reads 100.62 nA. The difference
-of 0.94 nA is the reader's own current (0.92 nA in the same window without the load), so the
-measurement itself is good to about 0.02 nA.
+about 100 nA at slow while the reader stays powered down, and the bench reads it back 0.91 nA high
+in the CI run, within the row's 2 nA. That difference is the reader's own current (0.88 nA in the
+same window without the load), so the measurement itself is good to a few hundredths of a nA.
 
 With vddd at 1.08 V under vdda at 1.32 V (row standby_unequal_supplies, fast) all three windows
-read as with equal supplies, since every controller output is low in power-down. A high output at
+read as with equal supplies (157.7 nA in the CI run), since every controller output is low in power-down. A high output at
 1.08 V would leave the PMOS of its ctrl_buf partly on, 320 nA per buffer at fast against 3.3 nA with
 the input low.
 
@@ -487,8 +536,40 @@ deck, so each condition is a run of its own.
 CPU time
 --------
 
+A whole-circuit run spends most of its time evaluating the PSP models (82% in matrix load, 59% in
+the model code alone, in a profile of a read at tt), and the number of time points sets the rest.
+The co-simulated controller, the saved vectors and the measurement code take under 1%. Because
+the bridges are XSPICE devices, ngspice cuts trtol from 7 to 1 for the whole circuit. The benches
+set it back to 7, which takes about a third of the time points and 40% of the CPU out of every
+whole-circuit run with the same codes, words and cal_fail and windows within 0.03 mV. Runs of
+``signoff sim`` alone on the machine, one thread each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - CPU seconds, trtol 1
+     - CPU seconds, trtol 7
+     - CPU minutes per 1.1 us, trtol 7
+   * - read, tt (1.52 us)
+     - 128
+     - 77.6
+     - 0.94
+   * - read, slow
+     - 133
+     - 69.8
+     - 0.84
+   * - read, fast
+     - 133
+     - 77.4
+     - 0.93
+   * - ripple, fast, 80 mV, 60 degrees (1.58 us)
+     - 128
+     - 88.4
+     - 1.03
+
 Time of each bench in the CI run on a clean clone, eight runs at a time on eight cores (one thread
-per run):
+per run, wall time from each run's log):
 
 .. list-table::
    :header-rows: 1
@@ -498,47 +579,44 @@ per run):
      - Minutes in all
      - Longest run (s)
    * - ripple
-     - 27
-     - 100.4
-     - 253
+     - 36
+     - 73.7
+     - 152
+   * - offset, drawn slice's configuration
+     - 210
+     - 47.0
+     - 21
+   * - window
+     - 13
+     - 19.7
+     - 110
    * - calfail
      - 9
-     - 31.8
-     - 243
+     - 17.0
+     - 135
    * - standby
-     - 3
-     - 12.0
-     - 254
+     - 4
+     - 14.6
+     - 229
    * - read
      - 3
-     - 11.7
-     - 245
-   * - window
-     - 3
-     - 8.6
-     - 181
-   * - blank, read_inverse
-     - 2
-     - 8.1
-     - 252
+     - 6.6
+     - 145
    * - offset
      - 30
-     - 4.3
-     - 11
-   * - slice, ladder, shift, conductance, leakage, reset
-     - 16
-     - 3.3
-     - 45
+     - 5.8
+     - 13
+   * - blank, read_inverse
+     - 2
+     - 4.0
+     - 125
+   * - ladder, slice, standby_readback, cosim, shift, conductance, leakage, reset
+     - 20
+     - 5.9
+     - 64
 
-The sign-off part of that CI run took 24 minutes. A whole-circuit read of 1.32 us takes about
-4 minutes under that load. Alone on the machine, ``signoff sim signoff/lomtrim.toml read --corner tt``
-took 2.7 CPU-minutes for 1.32 us, about 2.3 for 1.1 us, which is over the 2 CPU-minutes per 1.1 us
-that the plan set for it.
-
-The standby row of the table predates the present bench, which simulates 6.1 us. In runs of
-``signoff sim``, two at a time, each of its runs took 4.4 to 4.7 CPU-minutes (tt, slow, fast). The row
-standby_unequal_supplies adds a fourth run at fast, and standby_readback one run of 1.4 us at slow,
-0.7 CPU-minutes.
+The whole CI run took 25.9 minutes on eight cores, of which 18.8 were the reader's spec check and
+6.0 the drawn slice's.
 
 Known limits
 ------------

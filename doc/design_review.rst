@@ -182,9 +182,8 @@ Review of the first circuit
 
 A reviewer who had no part in the design read the landed netlists, benches and waveforms, ran two
 block benches, and checked the findings on a slow-corner read with the reference and latch nodes
-saved. Each finding has a table of its own. The figures named in them are from ``signoff sim`` of
-the bench at the corner given, on the schematic netlists with the extracted slice, unless the
-table says otherwise.
+saved. Each finding has a table of its own. The figures named in them are from the CI run on a
+clean clone, with the extracted slice and bias block, unless the table says otherwise.
 
 R4-1
 ~~~~
@@ -203,7 +202,7 @@ R4-1
        window_mismatch_calibrates and ripple_calibrates (80 mV, both polarities). The window run
        stops after the read decision, so its figure covers the overrange and code-distance checks.
    * - Covered by
-     - Those rows in CI. Read at tt, slow and fast: cal_failed 0.
+     - Those rows in CI, every one 0.
 
 R4-2
 ~~~~
@@ -227,13 +226,15 @@ R4-2
        was simulated on the ladder bench with ten slices (the record is in the design failures).
        A shared latch foot joined n1 and n2 through the NMOS pair while they sampled, and at fast
        its leakage moved vref by up to 1.8 mV with the data. The two sides now have feet of their
-       own. The stretch row window_slip reports the window against the settled tap one code above
-       the read code.
+       own. Near the overrange tap only the sampling PMOS conducts, and it now is 1u wide (see the
+       design failures). The ladder bench fires the latches in every step, as a decision does. The
+       stretch row window_slip reports the window against the settled tap one code above the read
+       code.
    * - Covered by
      - Rows vref_settling and vref_history (bench ladder, at most 2 mV each, every corner):
-       settling error 0.19, 0.87 and 0.71 mV and history 0.06, 0.21 and 0.49 mV at tt, slow and fast
-       on the schematic slice. Stretch row window_slip (bench window): 56.8, 131.4 and 49.0 mV at tt,
-       slow and fast (read runs).
+       settling error 0.42, 1.06 and 0.55 mV and history 0.16, 0.23 and 0.49 mV at tt, slow and
+       fast, and at most 1.87 mV at the nine crossings. Stretch row window_slip (bench window):
+       56.7, 131.4 and 49.0 mV at tt, slow and fast.
 
 R4-3
 ~~~~
@@ -251,11 +252,11 @@ R4-3
      - The latch NMOS went from 1u/0.5u to 2u/1u (3.7 mV sigma at 0.55 V, slow, schematic). The
        bench first checks that q is 0 with the fuse side 64 mV below the reference and 1 with it
        64 mV above, and prints offset_mv only then. Level 1 of the bench finds the blown replica's
-       node at the corner (402, 558 and 259 mV at tt, slow and fast) and bisects there.
+       node at the corner (402, 559 and 259 mV at tt, slow and fast) and bisects there.
    * - Covered by
      - Rows offset_low (vref 0.1 V) and offset_rb (the rb level), 30 samples at every corner on the
-       extracted slice, at most 6 mV, in the slice's own configuration: 1.98, 1.86 and 2.49 mV and
-       2.59, 3.43 and 2.27 mV at tt, slow and fast. latch_offset on the extracted slice: 2.00 mV.
+       extracted slice, at most 6 mV, in the slice's own configuration: 2.31, 2.16 and 2.99 mV and
+       2.45, 3.36 and 2.78 mV at tt, slow and fast. latch_offset on the extracted slice: 2.30 mV.
 
 R4-4
 ~~~~
@@ -276,10 +277,10 @@ R4-4
        calibration tracks it at low frequency. The opposite polarity at 150 mV is a stretch row,
        and ``make ripple-sweep`` runs twelve phases at fast, 80 and 150 mV, outside CI.
    * - Covered by
-     - Rows read_ripple, read_ripple_opposite, read_ripple_150 and read_ripple_150_opposite. At
-       fast, 60 degrees, the window is now 90.4 mV at 80 mV and 91.0 mV at 150 mV; the worst of the
-       first runs at 150 mV was 66.7 mV (0 degrees, where c_rb moved to 6). The sweep is in the
-       datasheet.
+     - Rows read_ripple, read_ripple_opposite, read_ripple_150 and read_ripple_150_opposite, every
+       word right. The smallest window in CI was 82.2 mV at 80 mV and 45.7 mV at 150 mV (fast,
+       240 degrees, where c_rb moved to 6). The sweep of twelve phases, in the datasheet, gave
+       53.0 mV at 80 mV (270 degrees).
 
 R4-5
 ~~~~
@@ -297,7 +298,7 @@ R4-5
        controller active low (rst_b, clr_b) and ctrl_buf inverts them in the core. The bench's
        controller bridge now drives the vddd level.
    * - Covered by
-     - Row standby_unequal_supplies (vddd 1.08 V, vdda 1.32 V, fast): 153.4 nA, the same as with
+     - Row standby_unequal_supplies (vddd 1.08 V, vdda 1.32 V, fast): 157.7 nA, the same as with
        equal supplies. The controller testbench checks every output in power-down.
 
 R4-6
@@ -318,9 +319,9 @@ R4-6
        window reads the charge at its ends. The after window moved to 3 us after pg falls, past
        the leakage-limited tail of the isolated nodes. as_printed is off the bench.
    * - Covered by
-     - Row standby_readback: a copy of the bench with 2.3 mm of rhigh from vdda to vssa
-       (99.70 nA at slow) reads back 100.62 nA, within the 2 nA of the row. The 0.92 nA left is the
-       reader's own current in that window.
+     - Row standby_readback: a copy of the bench with 2.3 mm of rhigh from vdda to vssa (about
+       100 nA at slow) reads back 0.91 nA high, within the 2 nA of the row. That is the reader's own
+       current in the window (0.88 nA without the load).
 
 R4-7
 ~~~~
@@ -373,7 +374,7 @@ shown.
        of the time points and about 40% of the CPU out of every whole-circuit run with the same
        codes and words (design failures). The offset rows at both levels run once, in the slice's
        own configuration.
-     - The CI log's time, recorded in the datasheet.
+     - The CI run took 25.9 minutes on eight cores, recorded in the datasheet.
    * - R5-2
      - The pending row of vref_history still stood after the row was met, and the sign-off fails a
        pending row under which nothing fails.

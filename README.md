@@ -51,21 +51,24 @@ the sampled VREF settles within 2 mV of its tap at every code.
 
 ## Results
 
-Every figure is from ngspice on the schematic netlists with estimated wire loads, in the CI run
-of `signoff run signoff/lomtrim.toml`. No layout is extracted yet, and the chip model is not built. The datasheet
-(doc/datasheet.rst) has the conditions and the block figures.
+Every figure is from ngspice in the CI run of `make test` on a clean clone. The sense slice and the
+bias block are drawn in Magic and simulated from their extracted layouts, the other blocks from
+their schematic netlists with estimated wire loads. The reader's configuration ends in SIGNOFF
+OPEN, with only the pending rows failing, and the drawn slice's in SIGNOFF PASS. The chip model is
+not built. The datasheet (doc/datasheet.rst) has the conditions, the block figures, the corner
+crossings and the ripple sweep.
 
 | Row | Limit | Result | Bench, worst corner |
 |---|---|---|---|
 | Every bit reads correctly | 0 errors | 0 | read, every corner |
 | Inverse pattern | 0 errors | 0 | read_inverse, tt |
 | 80 mV p-p ripple on vdda and vssa | 0 errors | 0 | ripple, every corner and six phases |
-| 150 mV p-p ripple (stretch) | 0 errors | 0 (6.5 mV of window) | ripple, fast, 60 degrees |
-| Power-good to valid | 2000 ns | 1235 ns | read, every corner |
-| Mean analog current, blank bank | 450 uA | 217.3 uA | blank, tt |
-| Powered-down analog current | 200 nA | 153.4 nA | standby, fast |
-| Latch offset sigma, untrimmed | 8 mV | 4.80 mV | offset, tt, 30 samples |
-| Sense window | 40 mV | 89.1 mV | window, fast |
+| 150 mV p-p ripple (stretch) | 0 errors | 0 (45.7 mV of window) | ripple, fast, 240 degrees |
+| Power-good to valid | 2000 ns | 1435 ns | read, every corner |
+| Mean analog current, blank bank | 450 uA | 274.8 uA | blank, tt |
+| Powered-down analog current | 200 nA | 157.7 nA | standby, fast |
+| Latch offset sigma, untrimmed, extracted slice | 8 mV | 2.30 mV (3.36 mV at the rb level, slow) | offset, tt, 30 samples |
+| Sense window, extracted slice | 40 mV | 89.8 mV | window, fast |
 | Model code against transistors | 1 code | not built | pending |
 | Controller reset, no unknown output | 0 | 0 | reset, Icarus |
 | Logic bench, flow violations and slack | 0 | not built | pending |
