@@ -452,8 +452,10 @@ in power-down is minimum length or stacked, and every such PMOS is 0.5 um or lon
 
 A power-down operating point at the fast corner, one supply source for each instance, split the
 first 331 nA of the core (before the switched rail). The code and over buffers drew 188 nA, the gate
-leakage of the mux gates that they held at vdda. With their rail switched off the core draws
-145 nA at that operating point:
+leakage of the mux gates that they held at vdda. With their rail switched off the core drew
+145 nA at that operating point, split as below. The split predates the present reference path:
+the stacked ladder header now leaks 8 nA where the single one leaked 12 nA, and ladder and mux
+together leak 18.1 nA at fast (row ladder_off_current, CI run).
 
 .. list-table::
    :header-rows: 1
