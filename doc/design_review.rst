@@ -257,6 +257,9 @@ R4-3
      - Rows offset_low (vref 0.1 V) and offset_rb (the rb level), 30 samples at every corner on the
        extracted slice, at most 6 mV, in the slice's own configuration: 2.31, 2.16 and 2.99 mV and
        2.45, 3.36 and 2.78 mV at tt, slow and fast. latch_offset on the extracted slice: 2.30 mV.
+       The measurement itself has two short tests in CI on behavioural comparators: one that trips
+       5 mV above vref must read +5 mV within 0.5 mV (row offset_measure_known, -0.25 mV), and an
+       inverted one must fail the end check (row offset_measure_inverted).
 
 R4-4
 ~~~~

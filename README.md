@@ -108,5 +108,5 @@ of the specification's ranges, `make ripple-sweep` runs twelve ripple phases at 
 | benches | ngspice decks, one per bench of the sign-off configuration |
 | signoff | Sign-off configurations, the locked limits and the pending list |
 | crossings | Configuration of the corner crossings, used by `make crossings` |
-| tests | Planted faults (tests/faults) and the standby read-back deck (tests/cases) |
+| tests | Planted faults (tests/faults) and the decks that test the project's own measurements (tests/cases) |
 | doc | Datasheet, design review, design failures |
