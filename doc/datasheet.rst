@@ -618,7 +618,8 @@ per run, wall time from each run's log):
      - 64
 
 The whole CI run took 25.9 minutes on eight cores, of which 18.8 were the reader's spec check and
-6.0 the drawn slice's.
+6.0 the drawn slice's. A second CI run, with the two tests of the offset measurement added and every
+figure the same, took 28.5 minutes (21.5 and 5.7), so CI sits close to its aim of 30 minutes.
 
 Known limits
 ------------

@@ -377,7 +377,7 @@ shown.
        of the time points and about 40% of the CPU out of every whole-circuit run with the same
        codes and words (design failures). The offset rows at both levels run once, in the slice's
        own configuration.
-     - The CI run took 25.9 minutes on eight cores, recorded in the datasheet.
+     - The CI runs took 25.9 and 28.5 minutes on eight cores, recorded in the datasheet.
    * - R5-2
      - The pending row of vref_history still stood after the row was met, and the sign-off fails a
        pending row under which nothing fails.
