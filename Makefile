@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := bias sense_slice ladder vref_mux phase_gen shift_stage ctrl_buf rail_gate
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlists layout plots cosim test read clean crossings ripple-sweep
+.PHONY: all netlists layout plots cosim test read clean crossings ripple-sweep yield
 
 all: netlists layout cosim
 
@@ -76,3 +76,24 @@ crossings: all
 ripple-sweep: all
 	signoff sim signoff/lomtrim.toml ripple --corner fast --at ripple_mvpp=80,150 \
 	    --at ripple_phase=$(RIPPLE_PHASES) --out build/ripple_sweep
+
+comma := ,
+
+# YIELD
+# Outside CI. The model bench runs at each corner for its parameters, then the chip model reads
+# 10,000 parts a corner in one Icarus run each, with 80 mV p-p of ripple in both polarities.
+YIELD_CORNERS := tt,slow,fast
+YIELD_WORDS := 10000
+MODEL_RTL := rtl/lomtrim_ctrl.sv model/lomtrim_core_model.sv model/lomtrim_chip.sv
+
+yield: all
+	signoff sim signoff/lomtrim.toml model --corner $(YIELD_CORNERS) \
+	    --out build/yield/blocks
+	@mkdir -p build/yield
+	iverilog -g2012 -s yield_tb -o build/yield/yield_tb.vvp $(MODEL_RTL) model/yield_tb.sv
+	@for corner in $(subst $(comma), ,$(YIELD_CORNERS)); do \
+	    vvp -n build/yield/yield_tb.vvp +params=$(CURDIR)/build/yield/blocks/spec/model/$$corner/model_parameters.txt \
+	        +words=$(YIELD_WORDS) +seed=1 > build/yield/$$corner.log & \
+	done; wait
+	tclsh model/yield.tcl build/yield $(subst $(comma), ,$(YIELD_CORNERS))
+
