@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := bias sense_slice ladder vref_mux phase_gen shift_stage ctrl_buf rail_gate
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlists layout plots cosim test read clean crossings ripple-sweep
+.PHONY: all netlists layout plots cosim flow test read clean crossings ripple-sweep
 
 all: netlists layout cosim
 
@@ -40,6 +40,12 @@ plots: build/layout/sense_slice.gds
 # CONTROLLER
 cosim:
 	$(MAKE) -C rtl
+
+# CONTROLLER IMPLEMENTATION
+# The stock OpenROAD flow on the controller, as the bench flow runs it, with the run left in
+# build/flow. It prints the routed violations and the slack at the slow and fast corners.
+flow:
+	tclsh flow/run.tcl
 
 clean:
 	rm -rf build
