@@ -123,7 +123,7 @@ bias block with the other blocks' schematics.
    * - logic_leakage, stretch
      - reported
      - not measured
-     - the synthesised controller does not exist yet
+     - standby does not read the synthesised controller yet
    * - latch_offset (bench offset, 30 samples)
      - 8 mV sigma
      - 2.30 mV
@@ -137,9 +137,10 @@ bias block with the other blocks' schematics.
      - 0
      - Icarus
 
-The rows model_code, logic_bench and the three flow rows have no bench yet and stand in the pending
-list. The drawn slice's own configuration holds the offset at the lowest decision level (vref
-0.1 V) and at the blown replica's level (402, 559 and 259 mV at tt, slow and fast) to 6 mV sigma:
+The rows model_code and logic_bench have no bench yet and stand in the pending list. The three
+flow rows are met in a run of their own (Controller implementation). The drawn slice's own
+configuration holds the offset at the lowest decision level (vref 0.1 V) and at the blown
+replica's level (402, 559 and 259 mV at tt, slow and fast) to 6 mV sigma:
 
 .. list-table::
    :header-rows: 1
@@ -526,6 +527,100 @@ read as with equal supplies (157.7 nA in the CI run), since every controller out
 1.08 V would leave the PMOS of its ctrl_buf partly on, 320 nA per buffer at fast against 3.3 nA with
 the input low.
 
+Controller implementation
+-------------------------
+
+The controller (rtl/lomtrim_ctrl.sv) goes through the kit's stock OpenROAD-flow-scripts flow on
+the platform ihp-sg13g2, from Yosys to the routed and filled layout and its GDS, by flow/run.tcl
+(the bench flow, or ``make flow``). The script then counts the routed design's DRC violations (the
+detailed router's checker on the final database, fill cells included) and antenna violations, and
+times it in OpenSTA with the slow (sg13g2_stdcell_slow_1p08V_125C) and the fast
+(sg13g2_stdcell_fast_1p32V_m40C) Liberty, one corner to a session, on the flow's extracted
+parasitics with derates of 0.95 early and 1.05 late. Every figure here is from the run
+``signoff sim signoff/lomtrim.toml flow --corner tt`` of 2026-12-23, alone on the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Result
+   * - Cells after synthesis (typical Liberty)
+     - 272, of which 45 flip-flops; 4,480 um2
+   * - Cells after routing, without fill
+     - 313 (nine clock buffers, four clock inverters, five dummy clock loads, 36 buffers of the
+       port and timing repair); 4,815 um2
+   * - Core, die
+     - 112.8 x 109.6 um (12,365 um2), 148.1 x 148.1 um
+   * - Utilisation of the core
+     - 39%
+   * - Routing DRC and antenna violations (row flow_violations)
+     - 0 and 0
+   * - Worst setup slack, slow and fast (row flow_setup_slack)
+     - 4.167 ns and 4.542 ns
+   * - Worst hold slack, slow and fast (row flow_hold_slack)
+     - 0.362 ns and 0.121 ns
+   * - Clock latency and skew at slow
+     - 0.39 to 0.44 ns, 0.05 ns
+   * - Time of the run, 2 threads
+     - 86 s wall, 104 s CPU (88 s user and 14 s system in the flow)
+
+The flow's own final timing agreed within 6 ps (4.173 ns setup and 0.117 ns hold). The worst
+setup paths run from the code flops to their ports, checked against the next falling edge, and
+the worst hold paths from the output flops to their ports at fast. Between registers the least
+setup slack at slow is 7.81 ns, on the half-cycle paths into fire and rst_b, and the latest
+full-cycle path (into code[3]) arrives 11.7 ns after its edge.
+
+Constraints (flow/lomtrim_ctrl.sdc). clk has a period of 20 ns, with 0.2 ns of uncertainty for
+setup and 0.05 ns for hold. The port budgets count from the clock's mean arrival at the registers
+(``at_mean_arrival`` of the sign-off tool's sdc.tcl), since q_ri and q_rb answer controller outputs
+launched by the same tree. q_ri and q_rb are captured on the falling edge: they arrive at most
+10 ns after a falling edge (fire's flop, its ctrl_buf and the latch decision in half a period) and
+may change right after one (rst_b falls on the edge that captures q). Every output must settle
+5 ns before the next edge of either polarity, since the sequence orders its outputs by half
+cycles, and drives 20 fF, the input gates of a ctrl_buf (1.26 um2 at 15 fF/um2) with margin.
+pg has a false path: its release is taken by the two-flop synchroniser, and every other flop
+sees its reset value at D until pg_sync rises.
+
+The RTL has four falling-edge flops (q_ri_seen, q_rb_seen, rst_b, fire) and the kit has no such
+cell. Yosys maps each to sg13g2_dfrbpq_1 behind an inverter of clk, and the flow's clock tree
+step gives each of the four its own copy of the inverter after the leaf buffers. OpenSTA times
+them on the inverted clock, so q_ri and q_rb are captured at the falling edges (10 and 30 ns in
+the reports), with the inverter in the capture clock path. The hold repair put a delay cell
+(sg13g2_dlygate4sd3_1) on q_ri and on q_rb, where q may change right after the capturing edge
+and the inverted clock comes 25 ps (fast) to 50 ps (slow) after the rest, and one between
+pg_meta and pg_sync, which was inside the hold margin of 0.1 ns.
+
+ORFS variables that differ from the stock ones (flow/config.mk):
+
+- CORE_UTILIZATION = 35: the flow needs a core size; 35% gives a core of about 110 um, more than
+  the 100 um that the platform's core ring wants.
+- CORNERS = slow fast, with the platform's SLOW_LIB_FILES and FAST_LIB_FILES: the stock flow
+  repairs at one corner only.
+- HOLD_SLACK_MARGIN = 0.1: hold is repaired with 0.1 ns to spare, against the final timing's
+  small differences from the flow's.
+- CTS_CLUSTER_SIZE = 8: Liberty's fanout limit of 8 binds the leaves of the clock tree too.
+- CTS_BUF_DISTANCE = 100: the root of the tree needs a buffer distance under the same limit;
+  50 to 200 um has served on this kit.
+- SKIP_CTS_REPAIR_TIMING = 1 with POST_CTS_TCL = flow/post_cts.tcl: the SDC is read again once
+  the tree is built, so that the port budgets count from its mean arrival, and setup and hold
+  are repaired then.
+- MAKE_TRACKS = flow/make_tracks.tcl: tracks on the cells' grid, 0.48 um across and 0.42 um up on
+  Metal1 to Metal5, where the platform's miss it.
+- FASTROUTE_TCL = flow/fastroute.tcl: a global routing layer adjustment of 0.3 in place of 0.05,
+  which leaves the detailed router room on those tracks.
+- FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2: the platform's list has decap cells, which break
+  rule M1.b.
+
+The run script also sets WORK_HOME to the run folder, NUM_CORES to 2, the tools to those on PATH
+(OPENROAD_EXE, OPENSTA_EXE, YOSYS_EXE; the installed flow has none of its own) and TMPDIR to
+/tmp, where Yosys's abc can hang under a long TMPDIR.
+
+Left out: the parasitics are the flow's single extraction with the platform's OpenRCX rules, at
+both corners, with no RC corner of their own. The flow's ``make lvs`` fails as installed and is
+not run, and neither is the kit's KLayout DRC deck on the GDS, so the violations are those of the
+router's checker and the antenna check. The input and output budgets are the project's estimates;
+no bench measures the latch's decision time against them.
+
 Simulation set-up
 -----------------
 
@@ -635,5 +730,6 @@ Known limits
 - A replica that is partly open (say 40 kohm) raises vref without reaching the overrange tap, and
   blown data fuses near 15 kohm can then read intact at the fast corner. Two replicas cannot tell
   this apart.
-- No figure comes from a chip model yet, and the controller has not been through the stock flow.
-  Both stand in the pending list.
+- No figure comes from a chip model yet. It stands in the pending list.
+- The controller's flow times the routed design on one extraction of nominal parasitics at both
+  corners, and its DRC is the router's own check, not the kit's KLayout deck.

@@ -51,9 +51,10 @@ the sampled VREF settles within 2 mV of its tap at every code.
 
 ## Results
 
-Every figure is from ngspice in the CI run of `make test` on a clean clone. The sense slice and the
-bias block are drawn in Magic and simulated from their extracted layouts, the other blocks from
-their schematic netlists with estimated wire loads. The reader's configuration ends in SIGNOFF
+Every figure is from ngspice in the CI run of `make test` on a clean clone, except those of the two
+flow rows, from `signoff sim signoff/lomtrim.toml flow --corner tt` on 2026-12-23. The sense slice
+and the bias block are drawn in Magic and simulated from their extracted layouts, the other blocks
+from their schematic netlists with estimated wire loads. The reader's configuration ends in SIGNOFF
 OPEN, with only the pending rows failing, and the drawn slice's in SIGNOFF PASS. The chip model is
 not built. The datasheet (doc/datasheet.rst) has the conditions, the block figures, the corner
 crossings and the ripple sweep.
@@ -71,7 +72,9 @@ crossings and the ripple sweep.
 | Sense window, extracted slice | 40 mV | 89.8 mV | window, fast |
 | Model code against transistors | 1 code | not built | pending |
 | Controller reset, no unknown output | 0 | 0 | reset, Icarus |
-| Logic bench, flow violations and slack | 0 | not built | pending |
+| Logic bench around the chip model | 0 failures | not built | pending |
+| Controller in the stock OpenROAD flow: routing and antenna violations | 0 | 0 | flow |
+| Controller's worst setup and hold slack, 5% derate | 0 ns | 4.167 and 0.121 ns | flow, slow and fast |
 
 What is not built or not met is listed in `signoff/pending`, which `make test` prints.
 
@@ -95,7 +98,9 @@ Two commands do all the set-up and work, from a clone with the kit in `$PDK_ROOT
 
 Outside CI, `make crossings` runs each block's shortest bench and one whole read at the crossings
 of the specification's ranges, `make ripple-sweep` runs twelve ripple phases at the fast corner, and
-`make plots` draws the layout picture in doc/. Their results are in the datasheet.
+`make plots` draws the layout picture in doc/. Their results are in the datasheet. `make flow`
+takes the controller through the stock OpenROAD flow as the bench flow does, and leaves the run in
+build/flow.
 
 ## Files
 
@@ -105,6 +110,7 @@ of the specification's ranges, `make ripple-sweep` runs twelve ripple phases at 
 | layout | Magic Tcl scripts of the drawn cells (sense_slice, bias) and the layout picture's script |
 | spice | Levels above the leaf cells, and the controller's co-simulation wrapper with its bridges |
 | rtl | Controller, its d_cosim wrapper, the reset test and the testbench |
+| flow | The controller's OpenROAD flow: configuration, SDC, run script and its timing and check sessions |
 | benches | ngspice decks, one per bench of the sign-off configuration |
 | signoff | Sign-off configurations, the locked limits and the pending list |
 | crossings | Configuration of the corner crossings, used by `make crossings` |
