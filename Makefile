@@ -62,7 +62,8 @@ test: all
 # MAIN JOB
 # One power-up read of the test pattern at typical.
 read: all
-	signoff sim signoff/lomtrim.toml read --corner tt
+	signoff sim signoff/lomtrim.toml read --corner tt --out build/read
+	@tclsh benches/read_summary.tcl build/read/spec/read/tt
 
 # LONGER SWEEPS
 # Outside CI. Each prints its rows and leaves spec/values.csv in its folder; a missed row does not
