@@ -33,9 +33,14 @@ build/layout/%.gds: layout/%.tcl layout/shapes.tcl
 	@test -s $@
 
 # PLOTS
-# Not part of CI: the picture is committed.
-plots: build/layout/sense_slice.gds
-	$(PYTHON_EXE) layout/sense_slice_png.py $< doc/sense_slice_layout.png
+# Not part of CI: the pictures are committed. The model bench at the three corners, the offset
+# bench with 30 samples and one read with its waveforms give the data.
+plots: all
+	signoff sim signoff/lomtrim.toml model --corner tt,slow,fast --out build/plots/model
+	signoff sim signoff/lomtrim.toml offset --corner tt --samples 30 --out build/plots/offset
+	signoff sim doc/plots/plots.toml read_waves --corner tt --out build/plots/read
+	tclsh doc/plots/plots.tcl build/plots doc/plots
+	$(PYTHON_EXE) layout/sense_slice_png.py build/layout/sense_slice.gds doc/plots/sense_slice_layout.png
 
 # CONTROLLER
 cosim:

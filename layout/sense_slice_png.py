@@ -1,4 +1,4 @@
-"""Generates doc/sense_slice_layout.png from build/layout/sense_slice.gds, with the kit's layer colours."""
+"""Generates doc/plots/sense_slice_layout.png from build/layout/sense_slice.gds, with the kit's layer colours."""
 
 import os
 import sys
