@@ -1,6 +1,4 @@
 #!/usr/bin/env tclsh
-# Block simulations at one corner give the chip model its parameters. The model then reads
-# the test pattern, and the whole circuit on transistors calibrates for the code to compare.
 
 set root [pwd]
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {

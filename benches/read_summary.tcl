@@ -1,6 +1,5 @@
 #!/usr/bin/env tclsh
 # Usage: tclsh benches/read_summary.tcl RUN_FOLDER
-# Prints one power-up read as the trim bank receives it.
 
 proc read_file {path} {
     if {![file exists $path]} {

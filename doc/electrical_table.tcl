@@ -1,7 +1,5 @@
 #!/usr/bin/env tclsh
 # Usage: tclsh doc/electrical_table.tcl RUN_NAME OUTPUT CONFIG TABLE [CONFIG TABLE ...]
-# Writes the datasheet's electrical table from the spec/table.md that signoff run leaves for each
-# configuration, with the row names, benches and limits read from the configuration's files.
 
 lassign $argv run_name output
 set pairs [lrange $argv 2 end]

@@ -1,5 +1,3 @@
-# Routing DRC and antenna violations of the routed controller (6_final.odb, with its fill cells),
-# written to checks.txt in the run folder for flow/run.tcl.
 read_db $::env(LOMTRIM_ODB)
 
 set report [file join $::env(LOMTRIM_RUN) final_drc.rpt]

@@ -1,4 +1,3 @@
-# Controller in the stock OpenROAD-flow-scripts flow on IHP SG13G2. flow/run.tcl runs it.
 # Paths count from this file's folder, so the flow can run from any work folder.
 LOMTRIM_FLOW := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 

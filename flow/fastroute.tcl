@@ -1,4 +1,3 @@
-# The platform's global routing set-up with a layer adjustment of 0.3 in place of 0.05, so that
-# the global routes leave the detailed router room on the tracks of make_tracks.tcl.
+# A layer adjustment of 0.3 in place of the platform's 0.05 leaves the detailed router room.
 set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
 set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)

@@ -1,5 +1,4 @@
-# Constraints of the controller, in the Liberty's units (ns, pF). The flow reads this file before
-# and after the clock tree (::clock_tree_built), and flow/timing.tcl reads it on the routed design.
+# Units are those of the Liberty (ns, pF).
 source /opt/signoff/sdc.tcl
 
 # CLOCK

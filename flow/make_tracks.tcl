@@ -1,5 +1,4 @@
-# Routing tracks on the cells' grid: 0.48 um across (the site width) and 0.42 um up (a ninth of
-# the row height) on Metal1 to Metal5. The top metals keep the platform's tracks.
+# Sites are 0.48 um wide and rows 3.78 um high, a ninth of which is 0.42 um.
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
     make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
 }

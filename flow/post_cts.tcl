@@ -1,5 +1,4 @@
-# After the clock tree: read the SDC again, so that the port budgets count from the tree's mean
-# arrival, then repair setup and hold against it and legalise the placement.
+# Port budgets count from the tree's mean arrival, so the SDC is read again before the repair.
 set ::clock_tree_built 1
 source $::env(LOMTRIM_SDC)
 repair_timing_helper

@@ -1,8 +1,4 @@
-# Takes the controller through the stock OpenROAD-flow-scripts flow, then counts the routed design's
-# DRC and antenna violations and times it at the slow and fast corners, one corner to a session.
-# Prints violations, setup_slack_ns and hold_slack_ns, and exits 1 when a step or a report fails.
-# Usage, from anywhere: tclsh flow/run.tcl. The run folder is $SIGNOFF_DIR, else build/flow.
-
+# Usage: tclsh flow/run.tcl. The run folder is $SIGNOFF_DIR, else build/flow.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 

@@ -1,6 +1,4 @@
-# Worst setup and hold slack of the routed controller at one corner (LOMTRIM_CORNER, its Liberty in
-# LOMTRIM_LIB), with the flow's extracted parasitics and 5% derates, written to
-# timing_CORNER.txt in the run folder for flow/run.tcl. Paths go to timing_CORNER.rpt.
+# One corner a session: LOMTRIM_CORNER names it and LOMTRIM_LIB is its Liberty.
 set corner $::env(LOMTRIM_CORNER)
 set run $::env(LOMTRIM_RUN)
 

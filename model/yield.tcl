@@ -1,6 +1,5 @@
 #!/usr/bin/env tclsh
 # Usage: tclsh model/yield.tcl FOLDER CORNER...
-# Reads the yield logs that make yield leaves in FOLDER and prints one line per corner.
 
 lassign $argv folder
 set corners [lrange $argv 1 end]

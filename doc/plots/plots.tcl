@@ -1,6 +1,5 @@
 #!/usr/bin/env tclsh
 # Usage: tclsh doc/plots/plots.tcl BUILD_FOLDER OUTPUT_FOLDER
-# Draws the datasheet's plots with gnuplot from the runs that make plots leaves in BUILD_FOLDER.
 
 lassign $argv build output
 set work [file join $build gnuplot]
