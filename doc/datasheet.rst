@@ -137,10 +137,10 @@ bias block with the other blocks' schematics.
      - 0
      - Icarus
 
-The rows model_code and logic_bench have no bench yet and stand in the pending list. The three
-flow rows are met in a run of their own (Controller implementation). The drawn slice's own
-configuration holds the offset at the lowest decision level (vref 0.1 V) and at the blown
-replica's level (402, 559 and 259 mV at tt, slow and fast) to 6 mV sigma:
+The row model_code has no bench yet and stands in the pending list. The three flow rows and the
+row logic_bench are met in runs of their own (Controller implementation, Logic bench). The drawn
+slice's own configuration holds the offset at the lowest decision level (vref 0.1 V) and at the
+blown replica's level (402, 559 and 259 mV at tt, slow and fast) to 6 mV sigma:
 
 .. list-table::
    :header-rows: 1
@@ -620,6 +620,54 @@ both corners, with no RC corner of their own. The flow's ``make lvs`` fails as i
 not run, and neither is the kit's KLayout DRC deck on the GDS, so the violations are those of the
 router's checker and the antenna check. The input and output budgets are the project's estimates;
 no bench measures the latch's decision time against them.
+
+Logic bench
+~~~~~~~~~~~
+
+The bench logic (model/logic_tb.sv, ``make -s -C model logic``) runs the controller's RTL in
+Icarus against the real-number model of the core, with the parameter files of tests/cases for tt,
+slow and fast. It acts as the trim bank and takes the codes from the trial code held at each
+falling edge of sample. We compute the expected codes in the bench from the file's sampled vref
+table and each replica's node on the weak pair. A code is the largest whose sampled vref plus the
+latch offset lies below the node, and the read code is ``floor((c_ri + c_rb) / 2)``.
+
+Every read checks the word, sen at exactly ten rising edges, valid from the 72nd rising edge after
+pg rises until pg falls, both searches' trial codes, the overrange and read decisions, and
+cal_fail. The cases are:
+
+- at every corner, the test pattern and its inverse, four words that put both ends of both
+  spreads on every slice, the four words with every data fuse at one end, and the test pattern
+  with every latch offset at +3 and -3 sigma (all alike, and data against replicas)
+- at every corner, ri open (1 Gohm) and shorted, rb open and shorted, rb at the intact replica's
+  value, ri at the blown replica's value, rb above the overrange tap and 30 mV under it, codes 3
+  and 4 and codes 0 and 1 (cal_fail), codes 0 and 2 and codes 3 and 5 (no cal_fail), and ri
+  opening or rb shorting after the overrange decision, which only the read-back at the load sees
+- at tt, pg falling in settle, in each search, at the overrange and read decisions, at the load,
+  mid-shift and after valid (once more with cal_fail high), in each clock phase, with every
+  output low 1 ns later and a read right after it
+- at tt, clk held low and held high for 1.2 us in the rb search, with fire high and mid-shift,
+  with no output changing while it is held
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Cases
+     - Checks
+     - Failures
+     - Time
+   * - ``signoff sim signoff/lomtrim.toml logic --corner tt``, 2026-12-23, model with the
+       parameter files of tests/cases
+     - 126
+     - 2,219
+     - 0
+     - 3 s wall
+
+A shorted ri reads like a good part, as its node and a good ri's both lie under tap 0. At tt the
+blown replica sits 7 mV above tap 10, so a latch offset of +3 sigma on rb gives c_rb 9 and the
+read code 4, with every word still right. The planted fault tests/faults/overrange_replica.patch
+takes the overrange decision from ri and fails 8 checks (rb open and rb above the overrange tap at
+every corner, and the two pg falls with cal_fail high).
 
 Simulation set-up
 -----------------

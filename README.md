@@ -52,7 +52,9 @@ the sampled VREF settles within 2 mV of its tap at every code.
 ## Results
 
 Every figure is from ngspice in the CI run of `make test` on a clean clone, except those of the two
-flow rows, from `signoff sim signoff/lomtrim.toml flow --corner tt` on 2026-12-23. The sense slice
+flow rows, from `signoff sim signoff/lomtrim.toml flow --corner tt` on 2026-12-23, and that of the
+logic bench, an Icarus run of the controller's RTL against the chip model
+(`signoff sim signoff/lomtrim.toml logic --corner tt`, same day). The sense slice
 and the bias block are drawn in Magic and simulated from their extracted layouts, the other blocks
 from their schematic netlists with estimated wire loads. The reader's configuration ends in SIGNOFF
 OPEN, with only the pending rows failing, and the drawn slice's in SIGNOFF PASS. The chip model is
@@ -72,7 +74,7 @@ crossings and the ripple sweep.
 | Sense window, extracted slice | 40 mV | 89.8 mV | window, fast |
 | Model code against transistors | 1 code | not built | pending |
 | Controller reset, no unknown output | 0 | 0 | reset, Icarus |
-| Logic bench around the chip model | 0 failures | not built | pending |
+| Logic bench around the chip model | 0 failures | 0 | logic, Icarus, three corners' parameters |
 | Controller in the stock OpenROAD flow: routing and antenna violations | 0 | 0 | flow |
 | Controller's worst setup and hold slack, 5% derate | 0 ns | 4.167 and 0.121 ns | flow, slow and fast |
 
