@@ -1,5 +1,6 @@
-# Paths are relative to model/, since the sign-off tool runs make -C model.
-BUILD_DIR := ../build/logic
+# Paths are relative to model/, since the sign-off tool runs make -C model. Under the sign-off
+# tool the bench builds in its own run folder.
+BUILD_DIR := $(or $(SIGNOFF_DIR),../build/model)
 IVERILOG := iverilog -g2012 -Wall
 
 SOURCES := ../rtl/lomtrim_ctrl.sv lomtrim_core_model.sv lomtrim_chip.sv logic_tb.sv
