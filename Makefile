@@ -8,9 +8,9 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := bias sense_slice ladder vref_mux phase_gen shift_stage ctrl_buf rail_gate
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlists layout plots cosim test read clean crossings ripple-sweep
+.PHONY: all netlists layout plots cosim logic test read clean crossings ripple-sweep
 
-all: netlists layout cosim
+all: netlists layout cosim logic
 
 # LEAF CELLS
 # xschem is run one cell at a time, since runs started together can exit with no netlist.
@@ -41,13 +41,22 @@ plots: build/layout/sense_slice.gds
 cosim:
 	$(MAKE) -C rtl
 
+# CONTROLLER NETLIST
+STDCELLS := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell
+
+logic: build/logic/lomtrim_ctrl.v
+
+build/logic/lomtrim_ctrl.v: logic/synth.tcl rtl/lomtrim_ctrl.sv
+	@mkdir -p build/logic
+	yosys -q -l build/logic/synth.log -c logic/synth.tcl -- $(STDCELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib $@
+
 clean:
 	rm -rf build
 
 # SIGN-OFF
 # signoff runs every bench at its corners; only SIGNOFF PASS is signed off.
 test: all
-	$(MAKE) -C rtl tb
+	$(MAKE) -C rtl tb tb_gates
 	signoff run signoff/lomtrim.toml
 	signoff run signoff/sense_slice.toml
 	@echo "signoff/pending:"
