@@ -44,11 +44,14 @@ cosim:
 # CONTROLLER NETLIST
 STDCELLS := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell
 
-logic: build/logic/lomtrim_ctrl.v
+logic: build/logic/lomtrim_ctrl.spice
 
 build/logic/lomtrim_ctrl.v: logic/synth.tcl rtl/lomtrim_ctrl.sv
 	@mkdir -p build/logic
 	yosys -q -l build/logic/synth.log -c logic/synth.tcl -- $(STDCELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib $@
+
+build/logic/lomtrim_ctrl.spice: logic/spice.tcl build/logic/lomtrim_ctrl.v
+	tclsh $^ $(STDCELLS)/spice/sg13g2_stdcell.spice $@
 
 clean:
 	rm -rf build
