@@ -26,8 +26,13 @@ iref vddd nref 10u
 xref_diode nref nref vssa vssa sg13_lv_nmos w=4u l=8u ng=1
 xref_sink ibias nref vssa vssa sg13_lv_nmos w=4u l=8u ng=1
 * READER
+* A deck that re-reads its circuit with alterparam and reset must leave the reader out
+* (reader=0) there, because the co-simulated controller cannot be loaded twice in one run.
+.param reader=1
+.if (reader == 1)
 xdut vdda vssa vddd 0 clk pg ibias fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 fuse6 fuse7
 + sout sen valid cal_fail lomtrim
+.endif
 
 * PINS
 * Trim bank input and wiring on each output.

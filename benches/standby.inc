@@ -9,6 +9,7 @@
 .param t_valid_check=2.49u t_before=0.885u t_after=5.485u t_stopped=5.985u t_window=100n
 
 * DYNAMIC NODES AT MID-RAIL
+.if (reader == 1)
 .ic v(xdut.xcore.s0)={vdd/2} v(xdut.xcore.s1)={vdd/2} v(xdut.xcore.s2)={vdd/2} v(xdut.xcore.s3)={vdd/2}
 + v(xdut.xcore.s4)={vdd/2} v(xdut.xcore.s5)={vdd/2} v(xdut.xcore.s6)={vdd/2} v(xdut.xcore.s7)={vdd/2}
 + v(xdut.xcore.s8)={vdd/2} v(xdut.xcore.s9)={vdd/2} v(xdut.xcore.xstage0.m)={vdd/2} v(xdut.xcore.xstage1.m)={vdd/2}
@@ -16,6 +17,7 @@
 + v(xdut.xcore.xstage6.m)={vdd/2} v(xdut.xcore.xstage7.m)={vdd/2} v(xdut.xcore.xstage8.m)={vdd/2} v(xdut.xcore.xstage9.m)={vdd/2}
 + v(xdut.xcore.xslice0.n1)={vdd/2} v(xdut.xcore.xslice0.n2)={vdd/2} v(xdut.xcore.xslice7.n1)={vdd/2} v(xdut.xcore.xslice7.n2)={vdd/2}
 + v(xdut.xcore.xslice_ri.n1)={vdd/2} v(xdut.xcore.xslice_ri.n2)={vdd/2} v(xdut.xcore.xslice_rb.n1)={vdd/2} v(xdut.xcore.xslice_rb.n2)={vdd/2}
+.endif
 
 * CHARGE METER
 * The current is read as the charge drawn from vdda over whole clock cycles, integrated on

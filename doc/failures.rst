@@ -144,6 +144,11 @@ Benches and simulator
   "This VVP simulation has already run and can not be reused", so the ripple polarities and the
   broken-replica cases are conditions of their own (ripple_phase plus 180, replica_case), one run
   each.
+- **The leakage operating point loaded the co-simulated controller again.** The first standby deck
+  with the synthesised controller kept the reader in the operating point after alterparam and reset,
+  and the second load of the controller reported "mismatched XSPICE/co-simulator input counts:
+  4/0", which voids the run. Fix: the harness leaves the reader out where reader=0, and the standby
+  bench then leaves out the reader's mid-rail initial conditions as well.
 - **Standby current averaged over the clock edges.** The standby windows averaged i(vsup_a) with
   ``meas avg`` while clk ran, and at tt and slow, where the reader draws a few nA or less, they read
   from -15.6 to +13.5 nA. Cause: ngspice gives each capacitive current by Gear's rule on its own
