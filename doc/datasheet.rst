@@ -122,8 +122,8 @@ bias block with the other blocks' schematics.
      - fast (extracted)
    * - logic_leakage, stretch
      - reported
-     - not measured
-     - the synthesised controller does not exist yet
+     - 3183 nA
+     - fast, synthesised controller (``signoff sim``, see Standby current)
    * - latch_offset (bench offset, 30 samples)
      - 8 mV sigma
      - 2.30 mV
@@ -525,6 +525,33 @@ With vddd at 1.08 V under vdda at 1.32 V (row standby_unequal_supplies, fast) al
 read as with equal supplies (157.7 nA in the CI run), since every controller output is low in power-down. A high output at
 1.08 V would leave the PMOS of its ctrl_buf partly on, 320 nA per buffer at fast against 3.3 nA with
 the input low.
+
+The controller's own leakage is reported on its synthesised netlist (stretch row logic_leakage).
+Yosys maps rtl/lomtrim_ctrl.sv onto the kit's standard cells with the typical Liberty, which gives
+241 cells of 27 kinds, 45 of them flops, with 2594 transistors. logic/spice.tcl writes that netlist
+as SPICE on the kit's standard-cell netlists. After the transient, the standby bench re-reads the
+deck with the synthesised controller in place of the reader and takes an operating point, so the
+transistors never slow the transient. The controller has a supply source of its own at vddd, with pg
+low through 1 kohm, clk stopped low through 50 ohm and q_ri and q_rb low through 1.5 kohm. The
+figure is the current of that source. From ``signoff sim signoff/lomtrim.toml standby`` on
+2026-12-23, one corner at a time, on the kit's standard-cell schematics with no wiring:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - i_logic_na (nA)
+   * - tt, 1.2 V, 27 C
+     - 36.7
+   * - slow, 1.08 V, -40 C
+     - 3.66
+   * - fast, 1.32 V, 105 C
+     - 3183
+
+With vddd at 1.08 V the controller draws 2644 nA at fast. The 1 Tohm shunt adds 1.7 to 2.1 nA to
+every figure (operating points with 1 and 10 Tohm), which is half of the slow one. The kit's cells are
+built from minimum-length devices throughout, and at fast the controller draws 20 times the current
+of the analog blocks.
 
 Simulation set-up
 -----------------

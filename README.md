@@ -87,7 +87,8 @@ Two commands do all the set-up and work, from a clone with the kit in `$PDK_ROOT
 - `make read` builds the netlists and the controller and runs one power-up read of the test pattern
   at typical. It prints the calibration codes, the word (d0 as bit 0) and the time from power-good
   to valid.
-- `make test` builds everything, runs the controller's testbench in Icarus and then
+- `make test` builds everything, runs the controller's testbench in Icarus on the RTL and on the
+  synthesised netlist, and then
   `signoff run` on signoff/lomtrim.toml (the whole reader, kind models) and on
   signoff/sense_slice.toml (the drawn slice and bias block, kind analog, with DRC, LVS and the
   extracted netlist), and prints `signoff/pending`. CI runs `.ci/run`, which installs what the build
@@ -105,6 +106,7 @@ of the specification's ranges, `make ripple-sweep` runs twelve ripple phases at 
 | layout | Magic Tcl scripts of the drawn cells (sense_slice, bias) and the layout picture's script |
 | spice | Levels above the leaf cells, and the controller's co-simulation wrapper with its bridges |
 | rtl | Controller, its d_cosim wrapper, the reset test and the testbench |
+| logic | Synthesis of the controller onto the kit's standard cells, and the script that writes the gate netlist as SPICE |
 | benches | ngspice decks, one per bench of the sign-off configuration |
 | signoff | Sign-off configurations, the locked limits and the pending list |
 | crossings | Configuration of the corner crossings, used by `make crossings` |
