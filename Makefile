@@ -8,9 +8,9 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := bias sense_slice ladder vref_mux phase_gen shift_stage ctrl_buf rail_gate
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlists layout plots cosim flow test read clean crossings ripple-sweep yield
+.PHONY: all netlists layout plots cosim logic flow test read clean crossings ripple-sweep yield
 
-all: netlists layout cosim
+all: netlists layout cosim logic
 
 # LEAF CELLS
 # xschem is run one cell at a time, since runs started together can exit with no netlist.
@@ -46,6 +46,18 @@ plots: all
 cosim:
 	$(MAKE) -C rtl
 
+# CONTROLLER NETLIST
+STDCELLS := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell
+
+logic: build/logic/lomtrim_ctrl.spice
+
+build/logic/lomtrim_ctrl.v: logic/synth.tcl rtl/lomtrim_ctrl.sv
+	@mkdir -p build/logic
+	yosys -q -l build/logic/synth.log -c logic/synth.tcl -- $(STDCELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib $@
+
+build/logic/lomtrim_ctrl.spice: logic/spice.tcl build/logic/lomtrim_ctrl.v
+	tclsh $^ $(STDCELLS)/spice/sg13g2_stdcell.spice $@
+
 # CONTROLLER IMPLEMENTATION
 # The stock OpenROAD flow on the controller, as the bench flow runs it, with the run left in
 # build/flow. It prints the routed violations and the slack at the slow and fast corners.
@@ -58,7 +70,7 @@ clean:
 # SIGN-OFF
 # signoff runs every bench at its corners; only SIGNOFF PASS is signed off.
 test: all
-	$(MAKE) -C rtl tb
+	$(MAKE) -C rtl tb tb_gates
 	signoff run signoff/lomtrim.toml
 	signoff run signoff/sense_slice.toml
 	@echo "signoff/pending:"
