@@ -2,13 +2,71 @@ Lomtrim datasheet
 =================
 
 Lomtrim reads eight data fuses and two replica fuses at power-up and shifts them out as a ten-bit
-word for the trim bank of a SerDes lane. Every figure below comes from ngspice. The sense slice and
-the bias block are drawn and simulated from their extracted layouts, and the other blocks from
-their schematic netlists with estimated wire loads. Unless a figure names another run, it is from
-the CI run of ``make test`` on a clean clone (``signoff run`` on signoff/lomtrim.toml and
-signoff/sense_slice.toml), which ended in SIGNOFF OPEN for the reader, with only the pending rows
-failing, and SIGNOFF PASS for the drawn slice. No figure comes from the chip model, which is not
-built.
+serial word for the trim bank of a SerDes lane. It calibrates its reference on the two replicas at
+every power-up, so its thresholds follow the fuse material, the sense current, the supply and the
+temperature, and it needs no trim of its own. It runs from an analog supply of 1.08 to 1.32 V and a
+logic supply for the controller, takes the chip's 50 MHz clock, power-good and a 10 uA bias sink,
+and delivers a valid word 72 clock cycles (1435 ns) after power-good. It is built from sg13_lv
+devices of IHP SG13G2 and works from -40 to 105 C.
+
+Each figure names the run that made it and says whether it comes from the extracted layout, the
+schematic or the chip model. Unless a figure names another run, it is from the CI run of ``make
+test`` on a clean clone (``signoff run`` on signoff/lomtrim.toml and signoff/sense_slice.toml). The
+sense slice and the bias block are drawn in Magic and simulated from their extracted layouts, and
+the other blocks from their schematic netlists with estimated wire loads. "Extracted" below means
+this mix. The chip model takes its parameters from block simulations of the same netlists at each
+corner.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdda, vssa
+     - supply
+     - Analog supply, 1.08 to 1.32 V. Every transistor-level block sits on it
+   * - vddd, vssd
+     - supply
+     - Logic supply of the controller. It may sit below vdda (1.08 V under 1.32 V is shown)
+   * - clk
+     - input
+     - 50 MHz clock. It may keep running while pg is low
+   * - pg
+     - input
+     - Power-good, asynchronous, active high. Low powers everything down and resets the controller
+   * - ibias
+     - input
+     - 10 uA sunk by the chip's bias generator, which may stay on while pg is low. The pin sits at
+       0.28 to 0.61 V over the corners, and with pg low it is tied to vssa, so the sink's current
+       never flows from vdda
+   * - fuse0 to fuse7
+     - analog
+     - Top of each data fuse. The fuses return to vssa and are the kit's rsil (intact) and rhigh
+       (blown), as the replicas inside
+   * - sout
+     - output
+     - Serial word, d0 first, then d1 to d7, ri (expected 0) and rb (expected 1). Low outside the word
+   * - sen
+     - output
+     - High for exactly ten rising edges of clk, on each of which the trim bank samples sout
+   * - valid
+     - output
+     - Rises after the tenth bit and stays high until pg falls
+   * - cal_fail
+     - output
+     - Fewer than two codes between the replicas, rb above the overrange tap, or the replicas read
+       back wrong at the load
+
+The outputs are the controller's, on vddd. A data fuse is read as 1 (blown) when its node lies
+above the calibrated VREF. The fuses must be the kit's rsil and rhigh within the specification's
+spreads (0.75 to 1.5 times the replicas' 200 ohm and 20 kohm) for the windows below to hold. The
+fuses of the test benches are 1 um wide: 20.55 um (150 ohm), 27.83 um (200 ohm) and 42.40 um
+(300 ohm) of rsil, and 10.04 um (15 kohm), 13.42 um (20 kohm) and 20.19 um (30 kohm) of rhigh, at
+27 C on typical resistors.
 
 Operation
 ---------
@@ -21,6 +79,45 @@ checks rb against the overrange tap at 24/32 of the supply. VREF is then set to
 ``floor((c_ri + c_rb) / 2)`` and all ten slices decide together. Bias, ladder and sense devices turn
 off, the latches hold their results, and q of every slice loads into its shift stage, so sout
 carries d0 before the first sen edge.
+
+Timing from power-good, counted in rising clk edges after pg rises. The times are for a 50 MHz
+clk whose first rising edge comes 14.7 ns after pg, as in the benches:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Time after pg (ns)
+     - Event
+   * - 1, 2
+     - 15, 35
+     - pg passes the two-flop synchroniser, everything analog is off
+   * - 3
+     - 55
+     - bias_en and settle rise: bias, ladder header and strong devices on
+   * - 7
+     - 135
+     - settle falls, the fuse nodes settle on their weak pairs
+   * - 11 to 60
+     - 215 to 1195
+     - ten decisions of five cycles: four on ri, four on rb, overrange, read
+   * - 61
+     - 1215
+     - bias, ladder and sense devices off, q loads into the shift chain, sen rises
+   * - 62 to 71
+     - 1235 to 1415
+     - the ten edges on which the trim bank samples sout (d0 first)
+   * - 72
+     - 1435
+     - valid rises (1435 ns measured on transistors at every corner)
+
+.. figure:: plots/power_up_read.png
+
+   One power-up read of the test pattern at tt, from ``make plots`` (``signoff sim
+   doc/plots/plots.toml read_waves --corner tt``, 2026-12-23, extracted slice and bias). The
+   upper panel holds the controller's outputs, the lower one vref, the blown replica and three
+   data fuse nodes. vref walks through the ri search (codes 8, 4, 2, 1), the rb search, the
+   overrange point and the read code 5.
 
 Each decision takes five clk cycles:
 
@@ -44,103 +141,144 @@ Each decision takes five clk cycles:
    * - falling N5
      - q captured, 20 ns after fire (this is N0 of the next decision)
 
-The whole sequence is 72 cycles. Outside the word, the chain clear holds both nodes of every shift
-stage and sout at vssa, and in power-down every analog block is off with its nodes at a rail. Every
-controller output is low in power-down, so a logic supply below vdda leaves no buffer partly on
-(the latch reset and the chain clear leave the controller active low as rst_b and clr_b).
+Outside the word, the chain clear holds both nodes of every shift stage and sout at vssa, and in
+power-down every analog block is off with its nodes at a rail. Every controller output is low in
+power-down, so a logic supply below vdda leaves no buffer partly on (the latch reset and the chain
+clear leave the controller active low as rst_b and clr_b). A fall of pg at any point of a read
+takes every output low at once, and the next rise of pg starts a whole new read. A clock that
+stops holds the read where it is, and it goes on when the clock restarts (logic bench).
 
-Blocks
-------
+``make read`` runs one read on transistors at tt and prints the word as the trim bank receives
+it, with the calibration codes and the time to valid.
 
-.. list-table::
-   :header-rows: 1
+Electrical characteristics
+--------------------------
 
-   * - Cell
-     - Contents
-   * - bias
-     - Diode PMOS unit 4u/2u to ibias through a stacked enable pair. Off: pbias pulled to vdda, ibias tied to vssa
-   * - sense_slice
-     - Weak pair (two 4u/2u units), strong PMOS 1u/0.5u, sampling gates 0.3u/0.5u, reset NMOS, latch (PMOS 2u/0.5u on one head, NMOS 2u/1u with a foot for each side), q buffer and a matched dummy buffer on n2. Drawn in Magic (layout/sense_slice.tcl), 463.8 um2, cross-quad latch pairs with shorted dummies
-   * - ladder
-     - 32 rppd units of 470 ohm (4u x 7u), half units at the ends and around the overrange tap, 15 kohm in all, behind two stacked PMOS headers of 160u/0.5u
-   * - vref_mux
-     - Two levels: 16 tap gates (NMOS 4u/0.5u, PMOS 2u/0.5u) into four groups, four group gates and an overrange gate (NMOS 8u/0.5u, PMOS 4u/0.5u) onto vref, and a NOR predecoder on the switched rail
-   * - phase_gen
-     - clk gated by shift_en and pg, cross-coupled NAND pair with delay pairs into 2u x 2u MIM loads
-   * - shift_stage
-     - Master and slave clocked inverters, load gate into the slave node, clear NMOS on both nodes
-   * - ctrl_buf
-     - Two inverters (PMOS 2u/0.5u, stacked NMOS 1u/0.13u) giving each control signal and its complement
-   * - rail_gate
-     - PMOS header 4u/0.5u for the code and over buffers and the mux predecoder, off in power-down
+Conditions: tt is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C with resistors, capacitors and
+bipolars at wcs; fast is ff, 1.32 V, 105 C at bcs. Mismatch rows run fixed seeds. The table holds
+every row of both configurations with its worst value over the corners and conditions that it
+runs. "met on the schematic" is the sign-off tool's wording for a run in which some blocks are
+schematic, and the Source column says which. Margins are in the row's unit. Stretch rows gate
+nothing.
 
-The fuses are the kit's rsil and rhigh, 1 um wide, sized for their nominal values at 27 C on
-typical resistors: 20.55 um (150 ohm), 27.83 um (200 ohm) and 42.40 um (300 ohm) of rsil, and
-10.04 um (15 kohm), 13.42 um (20 kohm) and 20.19 um (30 kohm) of rhigh.
+.. include:: electrical_table.rst
 
-Results
--------
+Calibration and the chip model
+------------------------------
 
-Rows of the specification in the CI run. Where a row runs at several corners or conditions, the
-worst value is given with the place where it occurred. "Extracted" means the extracted slice and
-bias block with the other blocks' schematics.
+.. figure:: plots/fuse_node.png
+
+   Fuse node against fuse resistance at the three corners, with the calibrated VREF of each
+   (dashed) and the fuses of the test pattern and the replicas (points), from the model bench's
+   block simulations in ``make plots`` (2026-12-23). The node solves V = R I(V) on the weak pair's
+   simulated current, as in the chip model.
+
+.. figure:: plots/vref_code.png
+
+   Sampled vref of every code with ten extracted slices on the bus, and the blown replica's node
+   (dashed), from the same runs. At slow the replica lies above tap 15.
+
+Calibration at the corners (bench read, and the model bench beside it):
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
-     - Limit
-     - Result
-     - Where
-   * - read (bench read)
-     - 0 bit errors
+   * - Corner
+     - c_ri
+     - c_rb
+     - VREF code
+     - Window (mV)
+     - Window one code up (mV)
+     - Mean current (uA)
+     - Model: c_rb, code, window (mV)
+   * - tt, 1.2 V, 27 C
      - 0
-     - tt, slow, fast (extracted)
-   * - read_inverse (bench read_inverse)
-     - 0 bit errors
+     - 10
+     - 5
+     - 93.9
+     - 56.7
+     - 272.0
+     - 10, 5, 93.98
+   * - slow, 1.08 V, -40 C, wcs
      - 0
-     - tt (extracted)
-   * - read_ripple (bench ripple, 80 mV p-p, 0, 60, 120 degrees)
-     - 0 bit errors
+     - 15
+     - 7
+     - 164.9
+     - 131.4
+     - 240.9
+     - 15, 7, 165.15
+   * - fast, 1.32 V, 105 C, bcs
      - 0
-     - every corner, smallest window 82.2 mV at fast (extracted)
-   * - read_ripple_150, stretch (150 mV p-p)
-     - 0 bit errors
-     - 0
-     - every corner, smallest window 45.7 mV at fast, 240 degrees (extracted)
-   * - valid_time (bench read)
-     - 2000 ns
-     - 1435 ns
-     - every corner (72 cycles)
-   * - mean_current (bench blank)
-     - 450 uA
-     - 274.8 uA
-     - tt (extracted)
-   * - standby_current (bench standby)
-     - 200 nA
-     - 157.7 nA
-     - fast (extracted)
-   * - logic_leakage, stretch
-     - reported
-     - not measured
-     - standby does not read the synthesised controller yet
-   * - latch_offset (bench offset, 30 samples)
-     - 8 mV sigma
-     - 2.30 mV
-     - tt, extracted slice
-   * - sense_window (bench window)
-     - at least 40 mV
-     - 89.8 mV
-     - fast (93.9 mV at tt, 164.9 mV at slow, extracted)
-   * - logic_reset (bench reset)
-     - 0 unknown outputs
-     - 0
-     - Icarus
+     - 5
+     - 2
+     - 89.8
+     - 49.0
+     - 303.0
+     - 5, 2, 89.90
 
-The row model_code has no bench yet and stands in the pending list. The three flow rows and the
-row logic_bench are met in runs of their own (Controller implementation, Logic bench). The drawn
-slice's own configuration holds the offset at the lowest decision level (vref 0.1 V) and at the
-blown replica's level (402, 559 and 259 mV at tt, slow and fast) to 6 mV sigma:
+The window is the smallest distance of a data fuse node from vref, on its right side, 0.2 ns before
+the read sample closes. The mean current of the read runs covers the test pattern, where the blank
+bank (274.8 uA at tt) is the row's case. With mismatch on the whole circuit (10 fixed-seed samples
+at tt, rows window_mismatch and window_mismatch_decisions) every slice decided right and the
+smallest window was 90.4 mV. cal_fail stayed low on every good part that CI reads.
+
+At slow the blown replica's node (552 mV) lies above the top tap (518 mV), so the rb search
+returns 15 whatever rb does (design review finding R4-7). The read costs nothing by it (read code
+7, window 165 mV), and the overrange decision at 802 mV still tells an open rb from a good one.
+The chip model gives the same saturated search.
+
+The chip model (model/lomtrim_core_model.sv, run with the controller's own RTL in
+model/lomtrim_chip.sv) describes the core by its equations:
+
+- Each fuse node solves V = R I(V), where I(V) is the weak pair's current into the node against
+  its voltage, with the bias running. While settle is high the strong device's current adds to
+  it. After the release the node moves to its weak level with the time constant R C_node.
+- The mux puts the sampled vref of the selected code, or of the overrange point, on the bus.
+  Under ripple that level scales with the instantaneous vdda - vssa, and vssa moves every node.
+- When sample falls both nodes are held, and when fire rises each latch decides
+  q = (v_fuse - v_vref > offset). q returns to 0 when fire or rst_b falls.
+- The shift chain loads q while load is high and shifts towards stage 0 in each clk-low half
+  while shift_en is high. clr_b low clears it.
+
+The bench model makes every parameter at the corner from the project's netlists through the
+sign-off tool's header and cells, then reads the test pattern on the model, and runs the whole
+circuit's calibration on transistors (the deck of the window bench) for the code to compare:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Block simulation
+   * - I(V), weak pair alone and with the strong device
+     - bias and one extracted slice, the fuse pin swept from 0 to vdd in 20 mV steps
+   * - C_node
+     - a second slice on 20 kohm of rhigh, released at 100 ns; the time to 10% gives R C_node
+   * - R of every fuse
+     - each fuse of the core and of the test pattern, as drawn there, at 20 uA
+   * - tap and sampled vref of every code and the overrange point
+     - ladder, mux and ten extracted slices on the bus, stepped through a running search (the
+       circuit of the ladder bench), vref read when sample closes
+   * - latch offset mean and sigma
+     - offset bench at the blown replica's level, once without mismatch for the mean and with 8
+       fixed mismatch seeds for the sigma
+
+In the CI run the model's read code equals the transistors' at every corner (row model_code), and
+its window is within 0.3 mV of theirs. The row model_window holds the model's window to the
+specification's 40 mV, and the planted fault tests/faults/replica_length.patch (the blown replica
+drawn at the 30 kohm length) makes it fail: the model then calibrates at c_rb 15 and code 7 at tt
+and its window falls to 19.7 mV. One read of the model takes 0.04 s in Icarus.
+
+Latch offset
+------------
+
+.. figure:: plots/offset_histogram.png
+
+   Input-referred offset of the extracted slice at vref 0.25 V, tt, 30 fixed mismatch seeds, from
+   ``make plots`` (``signoff sim signoff/lomtrim.toml offset --corner tt --samples 30``,
+   2026-12-23).
+
+The drawn slice's own configuration holds the offset at the lowest decision level (vref 0.1 V) and
+at the blown replica's level (402, 559 and 259 mV at tt, slow and fast) to 6 mV sigma:
 
 .. list-table::
    :header-rows: 1
@@ -163,58 +301,23 @@ blown replica's level (402, 559 and 259 mV at tt, slow and fast) to 6 mV sigma:
      - not run
 
 The locked row latch_offset samples the typical corner only. At the nine crossings (``make
-crossings``) its sigma at 0.25 V was 2.11 to 2.78 mV. The nominal offsets (no mismatch, ``signoff sim`` of the extracted slice) lie between -0.25 and
--2.75 mV at the three levels and corners. Their sign is that of the sampling NMOS's injected
-charge, which the low-impedance fuse side takes more of than the vref side. The slice is 479 um2
-and the bias block 39 um2.
+crossings``) its sigma at 0.25 V was 2.11 to 2.78 mV. The nominal offsets (no mismatch) lie between
+-0.25 and -2.75 mV at the three levels and corners. Their sign is that of the sampling NMOS's
+injected charge, which the low-impedance fuse side takes more of than the vref side. The model
+bench's 8 samples at the rb level gave 2.52, 4.38 and 2.30 mV sigma at tt, slow and fast (``make
+yield``), which the yield run uses.
 
-Calibration at the corners (bench read):
+Block figures
+-------------
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - c_ri
-     - c_rb
-     - VREF code
-     - Window (mV)
-     - Window one code up (mV)
-     - Mean current (uA)
-   * - tt, 1.2 V, 27 C
-     - 0
-     - 10
-     - 5
-     - 93.9
-     - 56.7
-     - 272.0
-   * - slow, 1.08 V, -40 C, wcs
-     - 0
-     - 15
-     - 7
-     - 164.9
-     - 131.4
-     - 240.9
-   * - fast, 1.32 V, 105 C, bcs
-     - 0
-     - 5
-     - 2
-     - 89.8
-     - 49.0
-     - 303.0
-
-The mean current of the read runs covers the test pattern, where the blank bank (274.8 uA at tt) is
-the row's case. With mismatch on the whole circuit (10 fixed-seed samples at tt, rows
-window_mismatch and window_mismatch_decisions) every slice decided right and the smallest window
-was 90.4 mV. cal_fail stayed low on every good part that CI reads.
-
-Block rows of the project (CI run): one slice makes no wrong decision against vref from 60 to
-900 mV at any corner and leaks 5.97 nA at fast. The weakest mux gate conducts 90 uS at slow. With
-ten drawn slices firing on the bus, the sampled vref lies within 0.42, 1.06 and 0.55 mV of its
-settled tap at tt, slow and fast (row vref_settling, worst over every code and the overrange tap),
-and moves by at most 0.16, 0.23 and 0.49 mV with the previous code (row vref_history). Ladder and
-mux leak 18.1 nA at fast. The shift chain delivers its word at every corner with a phase gap of
-1.08 ns at fast and 2.03 ns at slow. A broken replica (rb open, rb shorted, ri open) raises
-cal_fail at every corner.
+One slice makes no wrong decision against vref from 60 to 900 mV at any corner and leaks 5.97 nA
+at fast. The weakest mux gate conducts 90 uS at slow. With ten drawn slices firing on the bus, the
+sampled vref lies within 0.42, 1.06 and 0.55 mV of its settled tap at tt, slow and fast (row
+vref_settling, worst over every code and the overrange tap), and moves by at most 0.16, 0.23 and
+0.49 mV with the previous code (row vref_history). Ladder and mux leak 18.1 nA at fast. The shift
+chain delivers its word at every corner with a phase gap of 1.08 ns at fast and 2.03 ns at slow. A
+broken replica (rb open, rb shorted, ri open) raises cal_fail at every corner. The slice is
+479 um2 and the bias block 39 um2.
 
 Ripple
 ------
@@ -422,63 +525,59 @@ Below 1.26 V the blown replica lies above tap 6 and c_rb is 6, and the window is
 1.23 V (57.0 mV), where the plan's analysis put it at 53 mV. The stretch row window_slip, against
 the tap one code above, reads 19.0 mV there.
 
-Leakage budget
---------------
+Yield
+-----
 
-The budget rests on bench leakage, which prints the off-current per micrometre of each lv device
-kind. At ff, 1.32 V, 105 C (CI run):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Device, L
-     - Off-current (nA/um)
-   * - NMOS 0.13 um
-     - 3.74
-   * - NMOS 0.5 um
-     - 25.4
-   * - NMOS 1 um
-     - 22.6
-   * - two stacked NMOS 0.13 um
-     - 0.81
-   * - PMOS 0.13 um
-     - 8.16
-   * - PMOS 0.5 um
-     - 0.74
-   * - PMOS 2 um
-     - 0.26
-
-Long lv NMOS leak more than minimum ones in this kit, so every NMOS that is off across the supply
-in power-down is minimum length or stacked, and every such PMOS is 0.5 um or longer.
-
-A power-down operating point at the fast corner, one supply source for each instance, split the
-first 331 nA of the core (before the switched rail). The code and over buffers drew 188 nA, the gate
-leakage of the mux gates that they held at vdda. With their rail switched off the core drew
-145 nA at that operating point, split as below. The split predates the present reference path:
-the stacked ladder header now leaks 8 nA where the single one leaked 12 nA, and ladder and mux
-together leak 18.1 nA at fast (row ladder_off_current, CI run).
+``make yield`` reads 10,000 parts at each corner on the chip model, in one Icarus run a corner
+(model/yield_tb.sv), after the model bench has made the corner's parameters. Each part draws every
+data fuse intact or blown with equal odds and its resistance uniformly from 0.75 to 1.5 times the
+replica of its material at that corner, every latch offset (replicas included) from a normal
+distribution with the bench's mean and sigma at the blown replica's level, and 80 mV p-p of
+100 MHz ripple on vdda and vssa in antiphase at a random phase, with the polarity changing from
+one part to the next. The seed is fixed (1). The window is the smallest distance of a data fuse
+node from the held vref, and the margin the same less the fuse's own latch offset. From ``make
+yield`` on 2026-12-23 (parameters from the extracted slice and bias and the schematic blocks):
 
 .. list-table::
    :header-rows: 1
 
-   * - Blocks
-     - nA at ff, 1.32 V, 105 C
-   * - ten slices
-     - 55
-   * - ctrl_buf (nine on vdda)
-     - 33
-   * - phase_gen
-     - 19
-   * - shift chain (ten stages)
-     - 17
-   * - ladder header
-     - 12
-   * - vref_mux
-     - 5
-   * - rail_gate and the five switched buffers
-     - 5
-   * - bias
-     - 1.5
+   * - Corner
+     - Parts
+     - Bit errors
+     - Words wrong
+     - cal_fail raised
+     - Smallest window (mV)
+     - Smallest margin (mV)
+   * - tt
+     - 10,000
+     - 0
+     - 0
+     - 0
+     - 90.03
+     - 87.18
+   * - slow
+     - 10,000
+     - 0
+     - 0
+     - 0
+     - 146.99
+     - 141.54
+   * - fast
+     - 10,000
+     - 0
+     - 0
+     - 0
+     - 51.49
+     - 49.89
+
+No part failed. At fast the smallest window (51.5 mV) comes from parts whose rb decisions see the
+ripple push c_rb from 5 to 6. One read of the model at each of the twelve phases of the ripple
+sweep (fast, 80 mV, offsets at their mean, read_tb.sv with the parameters of this run) gives c_rb 6
+and windows of 56.6 to 57.8 mV at 240 to 300 degrees, and c_rb 5 with 83.7 to 92.5 mV elsewhere.
+The transistors gave c_rb 6 at 270 and 300 degrees with 53.0 and 57.7 mV. The model takes the
+ripple as a change of the ladder's span at the instant that sample closes and leaves out its
+effect on the sense current and on the latch, so it follows the code shift but not the last few
+millivolts. A run of 10,000 parts takes about 200 s of one core.
 
 Standby current
 ---------------
@@ -553,6 +652,97 @@ With vddd at 1.08 V the controller draws 2644 nA at fast. The 1 Tohm shunt adds 
 every figure (operating points with 1 and 10 Tohm), which is half of the slow one. The kit's cells are
 built from minimum-length devices throughout, and at fast the controller draws 20 times the current
 of the analog blocks.
+
+Leakage budget
+--------------
+
+The budget rests on bench leakage, which prints the off-current per micrometre of each lv device
+kind. At ff, 1.32 V, 105 C (CI run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device, L
+     - Off-current (nA/um)
+   * - NMOS 0.13 um
+     - 3.74
+   * - NMOS 0.5 um
+     - 25.4
+   * - NMOS 1 um
+     - 22.6
+   * - two stacked NMOS 0.13 um
+     - 0.81
+   * - PMOS 0.13 um
+     - 8.16
+   * - PMOS 0.5 um
+     - 0.74
+   * - PMOS 2 um
+     - 0.26
+
+Long lv NMOS leak more than minimum ones in this kit, so every NMOS that is off across the supply
+in power-down is minimum length or stacked, and every such PMOS is 0.5 um or longer.
+
+A power-down operating point at the fast corner, one supply source for each instance, split the
+first 331 nA of the core (before the switched rail). The code and over buffers drew 188 nA, the gate
+leakage of the mux gates that they held at vdda. With their rail switched off the core drew
+145 nA at that operating point, split as below. The split predates the present reference path:
+the stacked ladder header now leaks 8 nA where the single one leaked 12 nA, and ladder and mux
+together leak 18.1 nA at fast (row ladder_off_current, CI run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Blocks
+     - nA at ff, 1.32 V, 105 C
+   * - ten slices
+     - 55
+   * - ctrl_buf (nine on vdda)
+     - 33
+   * - phase_gen
+     - 19
+   * - shift chain (ten stages)
+     - 17
+   * - ladder header
+     - 12
+   * - vref_mux
+     - 5
+   * - rail_gate and the five switched buffers
+     - 5
+   * - bias
+     - 1.5
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Contents
+   * - bias
+     - Diode PMOS unit 4u/2u to ibias through a stacked enable pair. Off: pbias pulled to vdda, ibias tied to vssa
+   * - sense_slice
+     - Weak pair (two 4u/2u units), strong PMOS 1u/0.5u, sampling gates 0.3u/0.5u, reset NMOS, latch (PMOS 2u/0.5u on one head, NMOS 2u/1u with a foot for each side), q buffer and a matched dummy buffer on n2. Drawn in Magic (layout/sense_slice.tcl), 463.8 um2, cross-quad latch pairs with shorted dummies
+   * - ladder
+     - 32 rppd units of 470 ohm (4u x 7u), half units at the ends and around the overrange tap, 15 kohm in all, behind two stacked PMOS headers of 160u/0.5u
+   * - vref_mux
+     - Two levels: 16 tap gates (NMOS 4u/0.5u, PMOS 2u/0.5u) into four groups, four group gates and an overrange gate (NMOS 8u/0.5u, PMOS 4u/0.5u) onto vref, and a NOR predecoder on the switched rail
+   * - phase_gen
+     - clk gated by shift_en and pg, cross-coupled NAND pair with delay pairs into 2u x 2u MIM loads
+   * - shift_stage
+     - Master and slave clocked inverters, load gate into the slave node, clear NMOS on both nodes
+   * - ctrl_buf
+     - Two inverters (PMOS 2u/0.5u, stacked NMOS 1u/0.13u) giving each control signal and its complement
+   * - rail_gate
+     - PMOS header 4u/0.5u for the code and over buffers and the mux predecoder, off in power-down
+
+The fuses are the kit's rsil and rhigh, 1 um wide, sized for their nominal values at 27 C on
+typical resistors: 20.55 um (150 ohm), 27.83 um (200 ohm) and 42.40 um (300 ohm) of rsil, and
+10.04 um (15 kohm), 13.42 um (20 kohm) and 20.19 um (30 kohm) of rhigh.
+
+.. figure:: plots/sense_slice_layout.png
+
+   The drawn sense slice (layout/sense_slice.tcl), 479 um2, from ``make plots``.
 
 Controller implementation
 -------------------------
@@ -696,6 +886,32 @@ read code 4, with every word still right. The planted fault tests/faults/overran
 takes the overrange decision from ri and fails 8 checks (rb open and rb above the overrange tap at
 every corner, and the two pg falls with cal_fail high).
 
+Planted faults
+--------------
+
+Each fault is a patch that the sign-off tool's fault check applies to a copy of the project, and
+the named row must then fail. Every one did in the CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Patch
+     - Slip
+     - Caught by
+   * - tests/faults/predecode_copy.patch
+     - the predecoder gate for code 01 takes code1_b, as a copy of the gate for 11 would
+     - mux_decode (bench ladder)
+   * - tests/faults/replica_length.patch
+     - the blown replica is drawn at the 30 kohm length instead of 20 kohm, which moves the
+       model's c_rb, code and window
+     - model_window (bench model)
+   * - tests/faults/overrange_replica.patch
+     - the controller's overrange check takes ri's answer in place of rb's
+     - logic_bench (bench logic)
+   * - tests/faults/latch_drain_contact.patch
+     - the latch drains of the drawn slice lose their contacts
+     - lvs (drawn slice's configuration)
+
 Simulation set-up
 -----------------
 
@@ -797,7 +1013,7 @@ Known limits
 - At slow (ss, 1.08 V, -40 C, wcs) the blown replica's node (about 552 mV) lies above the top tap
   (about 519 mV), so the rb search returns 15 whatever rb does. This follows from the ladder's range
   over the lower half of the supply. The read costs nothing by it (read code 7, window 165 mV), and
-  the overrange decision still tells an open rb from a good one. The chip model must reproduce it.
+  the overrange decision still tells an open rb from a good one. The chip model reproduces it.
 - At fast the blown replica sits 10 to 12 mV under tap 6, so latch offset or supply ripple in the
   rb decisions can move c_rb from 5 to 6. The read code then moves from 2 to 3 and the window falls
   from about 90 to about 50 mV. The stretch row window_slip reports the window against the tap one
@@ -805,6 +1021,13 @@ Known limits
 - A replica that is partly open (say 40 kohm) raises vref without reaching the overrange tap, and
   blown data fuses near 15 kohm can then read intact at the fast corner. Two replicas cannot tell
   this apart.
-- No figure comes from a chip model yet. It stands in the pending list.
+- At tt the blown replica sits 7 mV above tap 10, so a latch offset of +3 sigma on rb gives c_rb 9
+  and the read code 4 (logic bench). Every word stays right.
+- The controller on vddd leaks 3.2 uA at fast in power-down (36.7 nA at tt), 20 times the analog
+  blocks, because the kit's standard cells are minimum-length devices. Where the chip's standby
+  budget cannot take it, vddd should come from a switched logic domain that is off while pg is
+  low. The reader needs no state across power-down.
+- The chip model leaves out the effect of ripple on the sense current and on the latch, and takes
+  one latch offset distribution for every level.
 - The controller's flow times the routed design on one extraction of nominal parasitics at both
   corners, and its DRC is the router's own check, not the kit's KLayout deck.

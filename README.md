@@ -51,15 +51,13 @@ the sampled VREF settles within 2 mV of its tap at every code.
 
 ## Results
 
-Every figure is from ngspice in the CI run of `make test` on a clean clone, except those of the two
-flow rows, from `signoff sim signoff/lomtrim.toml flow --corner tt` on 2026-12-23, and that of the
-logic bench, an Icarus run of the controller's RTL against the chip model
-(`signoff sim signoff/lomtrim.toml logic --corner tt`, same day). The sense slice
-and the bias block are drawn in Magic and simulated from their extracted layouts, the other blocks
-from their schematic netlists with estimated wire loads. The reader's configuration ends in SIGNOFF
-OPEN, with only the pending rows failing, and the drawn slice's in SIGNOFF PASS. The chip model is
-not built. The datasheet (doc/datasheet.rst) has the conditions, the block figures, the corner
-crossings and the ripple sweep.
+Every figure is from the CI run of `make test` on a clean clone. The sense slice and the bias block
+are drawn in Magic and simulated from their extracted layouts, the other blocks from their
+schematic netlists with estimated wire loads. The chip model takes its parameters from block
+simulations of the same netlists at each corner, the logic bench runs the controller's RTL against
+the model, and the flow rows come from the routed controller. Both configurations end in SIGNOFF
+PASS. The datasheet (doc/datasheet.rst) has every row with its margin and worst corner, the
+conditions, the corner crossings, the ripple sweep and the model's yield run.
 
 | Row | Limit | Result | Bench, worst corner |
 |---|---|---|---|
@@ -70,15 +68,17 @@ crossings and the ripple sweep.
 | Power-good to valid | 2000 ns | 1435 ns | read, every corner |
 | Mean analog current, blank bank | 450 uA | 274.8 uA | blank, tt |
 | Powered-down analog current | 200 nA | 157.7 nA | standby, fast |
+| Powered-down logic current (reported) | none | 3183 nA | standby, fast, synthesised controller |
 | Latch offset sigma, untrimmed, extracted slice | 8 mV | 2.30 mV (3.36 mV at the rb level, slow) | offset, tt, 30 samples |
 | Sense window, extracted slice | 40 mV | 89.8 mV | window, fast |
-| Model code against transistors | 1 code | not built | pending |
+| Model code against transistors | 1 code | 0 | model, every corner |
 | Controller reset, no unknown output | 0 | 0 | reset, Icarus |
 | Logic bench around the chip model | 0 failures | 0 | logic, Icarus, three corners' parameters |
 | Controller in the stock OpenROAD flow: routing and antenna violations | 0 | 0 | flow |
 | Controller's worst setup and hold slack, 5% derate | 0 ns | 4.167 and 0.121 ns | flow, slow and fast |
 
-What is not built or not met is listed in `signoff/pending`, which `make test` prints.
+The model reads 10,000 parts a corner with no bit error (`make yield`). What is not met would be
+listed in `signoff/pending`, which `make test` prints; it is empty.
 
 ## Use
 
@@ -90,8 +90,8 @@ rows stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
 Two commands do all the set-up and work, from a clone with the kit in `$PDK_ROOT/ihp-sg13g2`:
 
 - `make read` builds the netlists and the controller and runs one power-up read of the test pattern
-  at typical. It prints the calibration codes, the word (d0 as bit 0) and the time from power-good
-  to valid.
+  on transistors at typical. It prints the word as the trim bank receives it (d0 first, as bits),
+  the calibration codes, the sense window and the time from power-good to valid.
 - `make test` builds everything, runs the controller's testbench in Icarus on the RTL and on the
   synthesised netlist, and then
   `signoff run` on signoff/lomtrim.toml (the whole reader, kind models) and on
@@ -100,8 +100,10 @@ Two commands do all the set-up and work, from a clone with the kit in `$PDK_ROOT
   uses and calls `make test`.
 
 Outside CI, `make crossings` runs each block's shortest bench and one whole read at the crossings
-of the specification's ranges, `make ripple-sweep` runs twelve ripple phases at the fast corner, and
-`make plots` draws the layout picture in doc/. Their results are in the datasheet. `make flow`
+of the specification's ranges, `make ripple-sweep` runs twelve ripple phases at the fast corner,
+`make yield` reads 10,000 parts a corner on the chip model, and `make plots` runs the model bench,
+the offset bench and one read with its waveforms and draws the datasheet's plots in doc/plots with
+gnuplot (Debian package gnuplot-nox). Their results are in the datasheet. `make flow`
 takes the controller through the stock OpenROAD flow as the bench flow does, and leaves the run in
 build/flow.
 
@@ -115,8 +117,9 @@ build/flow.
 | rtl | Controller, its d_cosim wrapper, the reset test and the testbench |
 | flow | The controller's OpenROAD flow: configuration, SDC, run script and its timing and check sessions |
 | logic | Synthesis of the controller onto the kit's standard cells, and the script that writes the gate netlist as SPICE |
+| model | Real-number chip model, its one-read and yield testbenches, the logic bench |
 | benches | ngspice decks, one per bench of the sign-off configuration |
 | signoff | Sign-off configurations, the locked limits and the pending list |
 | crossings | Configuration of the corner crossings, used by `make crossings` |
 | tests | Planted faults (tests/faults) and the decks that test the project's own measurements (tests/cases) |
-| doc | Datasheet, design review, design failures |
+| doc | Datasheet, design review, design failures, the plots with their generator, and the generator of the datasheet's electrical table |
