@@ -8,7 +8,8 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := bias sense_slice ladder vref_mux phase_gen shift_stage ctrl_buf rail_gate
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlists layout plots cosim logic flow test read clean crossings ripple-sweep yield
+.PHONY: all netlists layout plots cosim logic flow test read clean crossings ripple-sweep yield \
+	electrical-table
 
 all: netlists layout cosim logic
 
@@ -75,6 +76,14 @@ test: all
 	signoff run signoff/sense_slice.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# DATASHEET TABLE
+# After make test: the electrical table of doc/datasheet.rst from the spec tables of both runs.
+RUN_NAME ?= the CI run of make test
+electrical-table:
+	tclsh doc/electrical_table.tcl "$(RUN_NAME)" doc/electrical_table.rst \
+	    signoff/lomtrim.toml build/signoff/lomtrim/spec/table.md \
+	    signoff/sense_slice.toml build/signoff/sense_slice/spec/table.md
 
 # MAIN JOB
 # One power-up read of the test pattern at typical.

@@ -1,4 +1,5 @@
 #!/usr/bin/env tclsh
+package require fileutil
 
 set root [pwd]
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
@@ -18,19 +19,6 @@ proc fail {message} {
     exit 1
 }
 
-proc read_file {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # DECKS
 # A deck's includes are inlined, and $ROOT becomes the project's root, as for the benches that
 # sign-off runs itself.
@@ -38,7 +26,7 @@ proc inline {path} {
     global root
     set folder [file dirname $path]
     set lines {}
-    foreach line [split [read_file $path] \n] {
+    foreach line [split [fileutil::cat $path] \n] {
         if {[regexp -nocase {^\.include\s+"?([^"\s]+)"?} $line -> target]} {
             lappend lines {*}[split [inline [file join $folder $target]] \n]
         } else {
@@ -54,11 +42,11 @@ proc simulate {name body {models ""}} {
     if {$models eq ""} {set models $header}
     set title [lindex [split $body \n] 0]
     set rest [join [lrange [split $body \n] 1 end] \n]
-    write_file $name.sp "$title\n.include $models\n.include $netlist\n$rest\n"
+    fileutil::writeFile $name.sp "$title\n.include $models\n.include $netlist\n$rest\n"
     if {[catch {exec -ignorestderr ngspice -b $name.sp > $name.log 2>@1} message]} {
         fail "$name: ngspice failed ($message), see $name.log"
     }
-    set log [read_file $name.log]
+    set log [fileutil::cat $name.log]
     if {[regexp -line {^(Error|.*simulation\(s\) aborted|.*Simulation interrupted).*$} $log error]} {
         fail "$name: $error"
     }
@@ -92,7 +80,7 @@ if {![regexp -line {^release (\S+) (\S+) (\S+)$} $log -> v_start v_end t_tenth]}
 set fuses {}
 foreach {source pattern} [list $root/spice/lomtrim_core.spice {^xfuse_(ri|rb)\s} \
                                $root/benches/pattern.inc {^xfuse([0-7])\s}] {
-    foreach line [split [read_file $source] \n] {
+    foreach line [split [fileutil::cat $source] \n] {
         if {[regexp $pattern $line -> slice]} {
             lappend fuses [string map {ri 8 rb 9} $slice] [lrange $line 4 end]
         }
@@ -141,7 +129,7 @@ if {![regsub -line {^(\.param .*)level=0} $offset_deck {\1level=1} offset_deck]}
 }
 set offset_mean [figure [simulate offset $offset_deck] offset_mv]
 if {$offset_mean eq ""} {fail "offset: no offset without mismatch"}
-set mismatch_header [read_file $header]
+set mismatch_header [fileutil::cat $header]
 if {![regsub -line {^(\.lib\s+\S+cornerMOSlv\.lib\s+mos_\w\w)\s*$} $mismatch_header {\1_mismatch} \
         mismatch_header]} {
     fail "offset: no MOS corner line in the header"
@@ -152,7 +140,7 @@ for {set seed 1} {$seed <= $samples} {incr seed} {
     if {![regsub {seed=\d+} $sample_header "seed=$seed" sample_header]} {
         fail "offset: no seed option in the header"
     }
-    write_file header_$seed.spice $sample_header
+    fileutil::writeFile header_$seed.spice $sample_header
     set value [figure [simulate offset_$seed $offset_deck header_$seed.spice] offset_mv]
     if {$value eq ""} {fail "offset: sample $seed printed no offset"}
     lappend offsets $value
@@ -165,7 +153,7 @@ foreach value $offsets {set squares [expr {$squares + ($value - $mean) ** 2}]}
 set offset_sigma [expr {sqrt($squares / ($samples - 1))}]
 append parameters "offset_mean 0 [expr {$offset_mean * 1e-3}]\n"
 append parameters "offset_sigma 0 [expr {$offset_sigma * 1e-3}]\n"
-write_file model_parameters.txt $parameters
+fileutil::writeFile model_parameters.txt $parameters
 
 # MODEL
 set sources [list $root/rtl/lomtrim_ctrl.sv $root/model/lomtrim_core_model.sv \
@@ -176,7 +164,7 @@ if {[catch {exec iverilog -g2012 -s read_tb -o read_tb.vvp {*}$sources 2>@1} mes
 if {[catch {exec vvp -n read_tb.vvp +params=$run/model_parameters.txt > model.log 2>@1} message]} {
     fail "vvp: $message"
 }
-set model [read_file model.log]
+set model [fileutil::cat model.log]
 
 # TRANSISTORS
 set transistors [simulate calibration [inline $root/benches/window.sp]]

@@ -1,20 +1,10 @@
 #!/usr/bin/env tclsh
 # Usage: tclsh benches/read_summary.tcl RUN_FOLDER
-
-proc read_file {path} {
-    if {![file exists $path]} {
-        puts stderr "read: no file $path"
-        exit 1
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+package require fileutil
 
 set folder [lindex $argv 0]
-set log [read_file [file join $folder run.log]]
-set deck [read_file [file join $folder run.sp]]
+set log [fileutil::cat [file join $folder run.log]]
+set deck [fileutil::cat [file join $folder run.sp]]
 
 foreach name {c_ri c_rb vref_code word bit_errors cal_failed t_valid_ns window_mv} {
     if {![regexp -line "^$name\\s*=\\s*(\\S+)\\s*\$" $log -> value] || ![string is double -strict $value]} {

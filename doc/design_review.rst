@@ -340,9 +340,10 @@ R4-7
    * - Fix
      - None in the circuit. It follows from the specification's ladder range and costs the read
        nothing (read code 7, window 165 mV). The overrange decision still tells an open rb from a
-       good one. The datasheet states it, and the chip model must reproduce it.
+       good one. The datasheet states it, and the chip model reproduces it.
    * - Covered by
-     - Bench read at slow (c_rb 15). The model is not built yet and stands in the pending list.
+     - Bench read at slow (c_rb 15), and bench model at slow, where the model's search also returns
+       15 (rb at 552 mV against a top tap of 518 mV, code 7, row model_code).
 
 Review of the five-cycle decision and the new reference path
 ------------------------------------------------------------

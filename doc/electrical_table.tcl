@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
 # Usage: tclsh doc/electrical_table.tcl RUN_NAME OUTPUT CONFIG TABLE [CONFIG TABLE ...]
+package require fileutil
 
 lassign $argv run_name output
 set pairs [lrange $argv 2 end]
@@ -9,19 +10,11 @@ proc fail {message} {
     exit 1
 }
 
-proc read_file {path} {
-    if {![file exists $path]} {fail "no file $path"}
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # SPEC ROWS
 # name, about and figure of every [[spec]] in a configuration and the files it includes.
 proc spec_rows {path} {
     set rows {}
-    set text [read_file $path]
+    set text [fileutil::cat $path]
     if {[regexp -line {^include\s*=\s*"([^"]+)"} $text -> included]} {
         set rows [spec_rows $included]
     }
@@ -67,7 +60,7 @@ foreach heading {Row Condition Limit Result Margin "Worst at" Source} {
 foreach {config table} $pairs {
     array unset known
     array set known [spec_rows $config]
-    foreach line [split [read_file $table] \n] {
+    foreach line [split [fileutil::cat $table] \n] {
         set cells [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
         if {[llength $cells] != 8 || [lindex $cells 0] in {Row ---}} continue
         lassign $cells about limit worst unit where least greatest status

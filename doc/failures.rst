@@ -173,3 +173,10 @@ Benches and simulator
 - **Word decoded on the falling edges.** The harness clock rises at tclk/2 plus n periods, and
   the first decode sampled at n periods, so a correct circuit decoded as d0, d0, d1 to d8. This was
   found by review before the bench ran (R3-1). Fix: sample half a period later.
+- **Model parameters matched with case on strings.** The chip model first read its parameter file
+  with a ``case`` on the name, which Icarus 13 compares as vectors of different widths, so no line
+  matched and the first model run stopped with no sense current curve. Fix: an if-else chain with
+  string equality, and an unknown name stops the run.
+- **$countones on an expression.** The model's read testbench counted bit errors as
+  ``$countones(word ^ expected)``, which Icarus 13 gave as 1 and 3 for two equal words. Fix: the
+  testbenches count the differing bits in a loop.

@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
 # Usage: tclsh doc/plots/plots.tcl BUILD_FOLDER OUTPUT_FOLDER
+package require fileutil
 
 lassign $argv build output
 set work [file join $build gnuplot]
@@ -12,20 +13,6 @@ proc fail {message} {
     exit 1
 }
 
-proc read_file {path} {
-    if {![file exists $path]} {fail "no file $path"}
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 proc figure {log name} {
     if {![regexp -line "^$name\\s*=\\s*(\\S+)\\s*\$" $log -> value]} {fail "no $name"}
     return $value
@@ -33,7 +20,7 @@ proc figure {log name} {
 
 proc gnuplot {name script} {
     global work
-    write_file [file join $work $name.gp] $script
+    fileutil::writeFile [file join $work $name.gp] $script
     if {[catch {exec gnuplot [file join $work $name.gp] 2>@1} message]} {fail "gnuplot $name: $message"}
 }
 
@@ -43,7 +30,7 @@ foreach corner $corners {
     set folder [file join $build model spec model $corner]
     set curve_v($corner) {}
     set curve_i($corner) {}
-    foreach line [split [read_file [file join $folder model_parameters.txt]] \n] {
+    foreach line [split [fileutil::cat [file join $folder model_parameters.txt]] \n] {
         lassign $line name index value
         switch -- $name {
             vdd {set vdd($corner) $value}
@@ -54,7 +41,7 @@ foreach corner $corners {
             r_fuse {set r_fuse($corner,$index) $value}
         }
     }
-    set log [read_file [file join $folder model.log]]
+    set log [fileutil::cat [file join $folder model.log]]
     set code($corner) [expr {int([figure $log vref_code])}]
 }
 
@@ -93,13 +80,13 @@ foreach corner $corners {
         set r [expr {100.0 * 10 ** ($step / 40.0)}]
         append data "$r [expr {1e3 * [node $corner $r]}]\n"
     }
-    write_file [file join $work node_$corner.dat] $data
+    fileutil::writeFile [file join $work node_$corner.dat] $data
     set fuses ""
     for {set k 0} {$k < 10} {incr k} {
         set r $r_fuse($corner,$k)
         append fuses "$r [expr {1e3 * [node $corner $r]}]\n"
     }
-    write_file [file join $work fuses_$corner.dat] $fuses
+    fileutil::writeFile [file join $work fuses_$corner.dat] $fuses
     set vref_mv($corner) [expr {1e3 * $sampled($corner,$code($corner))}]
 }
 set script "set terminal pngcairo size 720,440 font 'DejaVu Sans,10'
@@ -129,8 +116,8 @@ foreach corner $corners {
     for {set k 0} {$k < 16} {incr k} {
         append data "$k [expr {1e3 * $sampled($corner,$k)}] [expr {1e3 * $tap($corner,$k)}]\n"
     }
-    write_file [file join $work vref_$corner.dat] $data
-    write_file [file join $work over_$corner.dat] "16 [expr {1e3 * $sampled($corner,16)}]\n"
+    fileutil::writeFile [file join $work vref_$corner.dat] $data
+    fileutil::writeFile [file join $work over_$corner.dat] "16 [expr {1e3 * $sampled($corner,16)}]\n"
     set colour [dict get $colours $corner]
     lappend lines "'[file join $work vref_$corner.dat]' using 1:2 with linespoints pt 7 ps 0.7 lw 1.5 lc rgb '$colour' title '$corner'"
     lappend lines "'[file join $work over_$corner.dat]' using 1:2 with points pt 5 ps 1 lc rgb '$colour' notitle"
@@ -152,7 +139,7 @@ gnuplot vref_code $script
 # OFFSET HISTOGRAM
 set offsets {}
 foreach log [glob -nocomplain [file join $build offset spec offset tt_sample_* run.log]] {
-    set text [read_file $log]
+    set text [fileutil::cat $log]
     if {[regexp -line {^offset_mv\s*=\s*(\S+)} $text -> value]} {lappend offsets $value}
 }
 if {[llength $offsets] < 10} {fail "[llength $offsets] offset samples found"}
@@ -162,7 +149,7 @@ set mean [expr {$sum / [llength $offsets]}]
 set squares 0.0
 foreach value $offsets {set squares [expr {$squares + ($value - $mean) ** 2}]}
 set sigma [expr {sqrt($squares / ([llength $offsets] - 1))}]
-write_file [file join $work offsets.dat] "[join $offsets \n]\n"
+fileutil::writeFile [file join $work offsets.dat] "[join $offsets \n]\n"
 set script "set terminal pngcairo size 560,380 font 'DejaVu Sans,10'
 set output '[file join $output offset_histogram.png]'
 set xlabel 'Input-referred offset (mV)'
