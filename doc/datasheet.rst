@@ -154,12 +154,37 @@ it, with the calibration codes and the time to valid.
 Electrical characteristics
 --------------------------
 
-Conditions: tt is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C with resistors, capacitors and
-bipolars at wcs; fast is ff, 1.32 V, 105 C at bcs. Mismatch rows run fixed seeds. The table holds
-every row of both configurations with its worst value over the corners and conditions that it
-runs. "met on the schematic" is the sign-off tool's wording for a run in which some blocks are
-schematic, and the Source column says which. Margins are in the row's unit. Stretch rows gate
-nothing.
+Every row runs at the three corners below unless it names fewer, and mismatch rows run fixed
+seeds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdda
+     - Temperature
+     - Resistors, capacitors, bipolars
+   * - tt
+     - tt
+     - 1.2 V
+     - 27 C
+     - typical
+   * - slow
+     - ss
+     - 1.08 V
+     - -40 C
+     - wcs
+   * - fast
+     - ff
+     - 1.32 V
+     - 105 C
+     - bcs
+
+The table holds every row of both configurations with its worst value over the corners and
+conditions that it runs. "met on the schematic" is the sign-off tool's wording for a run in which
+some blocks are schematic, and the Source column says which. Margins are in the row's unit, and
+stretch rows gate nothing.
 
 .. include:: electrical_table.rst
 
@@ -582,6 +607,9 @@ millivolts. A run of 10,000 parts takes about 200 s of one core.
 Standby current
 ---------------
 
+In power-down at fast the analog blocks draw 157.7 nA from vdda (limit 200 nA) and the controller
+draws 3183 nA from vddd. The two supplies are measured apart.
+
 The standby bench reads the current as the charge drawn from vdda over five clk cycles, so every
 charge that the running clock moves in and out of vdda returns within the window and only the
 charge that is used up remains. Its windows sit before a read (pg rises at 1 us), 3 us after pg
@@ -722,7 +750,7 @@ Blocks
    * - bias
      - Diode PMOS unit 4u/2u to ibias through a stacked enable pair. Off: pbias pulled to vdda, ibias tied to vssa
    * - sense_slice
-     - Weak pair (two 4u/2u units), strong PMOS 1u/0.5u, sampling gates 0.3u/0.5u, reset NMOS, latch (PMOS 2u/0.5u on one head, NMOS 2u/1u with a foot for each side), q buffer and a matched dummy buffer on n2. Drawn in Magic (layout/sense_slice.tcl), 463.8 um2, cross-quad latch pairs with shorted dummies
+     - Weak pair (two 4u/2u units), strong PMOS 1u/0.5u, sampling gates (NMOS 0.3u/0.5u, PMOS 1u/0.5u), reset NMOS, latch (PMOS 2u/0.5u on one head, NMOS 2u/1u with a foot for each side), q buffer and a matched dummy buffer on n2. Drawn in Magic (layout/sense_slice.tcl), 479 um2, cross-quad latch pairs with shorted dummies
    * - ladder
      - 32 rppd units of 470 ohm (4u x 7u), half units at the ends and around the overrange tap, 15 kohm in all, behind two stacked PMOS headers of 160u/0.5u
    * - vref_mux
