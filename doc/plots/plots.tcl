@@ -192,7 +192,7 @@ set yrange \[0:800\]
 set ytics auto
 set format x '%g'
 set xlabel 'Time after the start of the run (us), typical corner'
-set key top left horizontal
+set key top center horizontal opaque box
 plot '$waves' using (\$1*1e6):(\$16*1e3) with lines lw 1.5 lc rgb '#c0392b' title 'vref', \\
      '' using (\$1*1e6):(\$24*1e3) with lines lw 1.5 lc rgb '#7d3c98' title 'rb replica', \\
      '' using (\$1*1e6):(\$22*1e3) with lines lw 1.5 lc rgb '#e67e22' title 'd3, 30 kohm', \\
