@@ -20,18 +20,24 @@ proc fail {message} {
 }
 
 # DECKS
-# A deck's includes are inlined, and $ROOT becomes the project's root, as for the benches that
-# sign-off runs itself.
+# A deck's includes are inlined. A file under $ROOT, such as the controller's image for d_cosim,
+# is copied into the run folder under a lower-case name, because ngspice lower-cases the strings
+# of a .model line and a project path may hold capitals.
 proc inline {path} {
-    global root
+    global root run
     set folder [file dirname $path]
     set lines {}
     foreach line [split [fileutil::cat $path] \n] {
         if {[regexp -nocase {^\.include\s+"?([^"\s]+)"?} $line -> target]} {
             lappend lines {*}[split [inline [file join $folder $target]] \n]
-        } else {
-            lappend lines [string map [list {$ROOT} $root] $line]
+            continue
         }
+        foreach {reference relative} [regexp -all -inline {\$ROOT/([^"\s\]]+)} $line] {
+            set copy [string tolower [string map {/ _} $relative]]
+            file copy -force [file join $root $relative] [file join $run $copy]
+            set line [string map [list $reference ./$copy] $line]
+        }
+        lappend lines $line
     }
     return [join $lines \n]
 }
