@@ -180,3 +180,10 @@ Benches and simulator
 - **$countones on an expression.** The model's read testbench counted bit errors as
   ``$countones(word ^ expected)``, which Icarus 13 gave as 1 and 3 for two equal words. Fix: the
   testbenches count the differing bits in a loop.
+- **Controller image not found from a path with capitals.** The model bench first wrote the
+  controller's d_cosim image into its calibration deck by its full path. ngspice lower-cases the
+  strings of a .model line, so in a clone whose path held capitals the image could not be opened:
+  the calibration at tt and fast stopped with no sample edge, and the one at slow hung until the
+  bench's time limit. The bench had passed in a clone with a lower-case path. Fix: the bench
+  copies every file that a deck names under the project's root into its run folder under a
+  lower-case name, as the sign-off tool does for its own decks.
