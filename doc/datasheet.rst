@@ -184,7 +184,9 @@ seeds.
 The table holds every row of both configurations with its worst value over the corners and
 conditions that it runs. "met on the schematic" is the sign-off tool's wording for a run in which
 some blocks are schematic, and the Source column says which. Margins are in the row's unit, and
-stretch rows gate nothing.
+stretch rows gate nothing. doc/electrical_table.tcl (``make electrical-table``) generated the
+table from the spec tables that ``signoff run`` left in the CI run on a clean clone of 2026-12-23,
+which ended in SIGNOFF PASS for both configurations.
 
 .. include:: electrical_table.rst
 
@@ -985,7 +987,7 @@ whole-circuit run with the same codes, words and cal_fail and windows within 0.0
      - 1.03
 
 Time of each bench in the CI run on a clean clone, eight runs at a time on eight cores (one thread
-per run, wall time from each run's log):
+per run, wall time from each run's files):
 
 .. list-table::
    :header-rows: 1
@@ -996,44 +998,50 @@ per run, wall time from each run's log):
      - Longest run (s)
    * - ripple
      - 36
-     - 73.7
-     - 152
+     - 63.6
+     - 124
    * - offset, drawn slice's configuration
      - 210
-     - 47.0
-     - 21
+     - 38.5
+     - 14
    * - window
      - 13
-     - 19.7
-     - 110
+     - 16.6
+     - 84
    * - calfail
      - 9
-     - 17.0
-     - 135
+     - 14.4
+     - 116
    * - standby
      - 4
-     - 14.6
-     - 229
-   * - read
+     - 13.5
+     - 228
+   * - model
      - 3
-     - 6.6
-     - 145
+     - 12.4
+     - 252
    * - offset
      - 30
-     - 5.8
-     - 13
+     - 5.3
+     - 11
+   * - read
+     - 3
+     - 4.9
+     - 108
    * - blank, read_inverse
      - 2
-     - 4.0
-     - 125
-   * - ladder, slice, standby_readback, cosim, shift, conductance, leakage, reset
-     - 20
-     - 5.9
-     - 64
+     - 3.3
+     - 103
+   * - ladder, slice, flow, standby_readback, cosim, shift, logic, conductance, leakage, reset, offset_known, offset_inverted
+     - 24
+     - 7.1
+     - 81
 
-The whole CI run took 25.9 minutes on eight cores, of which 18.8 were the reader's spec check and
-6.0 the drawn slice's. A second CI run, with the two tests of the offset measurement added and every
-figure the same, took 28.5 minutes (21.5 and 5.7), so CI sits close to its aim of 30 minutes.
+The whole CI run took 31.0 minutes on eight cores (193 CPU-minutes). The reader's spec check took
+18.2 minutes, its three planted faults 7.8 (the replica fault runs the model bench again at three
+corners, about 4 minutes each), and the drawn slice's configuration about 5. CI is a minute over
+its aim of 30 minutes. The model bench's offset samples and its whole-circuit calibration are the
+parts that the fault repeats.
 
 Known limits
 ------------

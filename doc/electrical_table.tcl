@@ -30,7 +30,8 @@ proc spec_rows {path} {
 }
 
 # Where each figure comes from.
-proc source_of {config bench status} {
+proc source_of {config name bench status} {
+    if {$name eq "logic_leakage"} {return "synthesised controller on the kit's standard-cell netlists"}
     switch -- $bench {
         model {return "model, from extracted slice and schematic blocks"}
         logic {return "model and RTL"}
@@ -46,7 +47,7 @@ proc margin {limit worst} {
     if {![string is double -strict $worst]} {return ""}
     if {[regexp {^at most (\S+)$} $limit -> bound]} {return [format %.4g [expr {$bound - $worst}]]}
     if {[regexp {^at least (\S+)$} $limit -> bound]} {return [format %.4g [expr {$worst - $bound}]]}
-    if {[regexp {^(\S+) to (\S+)$} $limit -> low high]} {
+    if {[regexp {^at least (\S+), at most (\S+)$} $limit -> low high]} {
         return [format %.4g [expr {min($worst - $low, $high - $worst)}]]
     }
     return ""
@@ -67,9 +68,18 @@ foreach {config table} $pairs {
         if {![info exists known($about)]} {fail "no row of $config has the description '$about'"}
         lassign $known($about) name bench
         set result [expr {$worst eq "" ? "not measured" : "$worst $unit"}]
-        set limit_text [expr {$limit eq "" ? "reported" : "$limit $unit"}]
+        set limit_text "$limit $unit"
+        if {$limit eq "no limit"} {
+            set limit_text "reported"
+            set result "$least to $greatest $unit"
+            set where "every corner"
+        }
+        switch -- $bench {
+            flow {set where "slow and fast, in the flow's own timing"}
+            logic - reset {set where "no corner"}
+        }
         set values [list $name "$about ($status)" $limit_text $result [margin $limit $worst] $where \
-                        [source_of $config $bench $status]]
+                        [source_of $config $name $bench $status]]
         append out "   * - [lindex $values 0]\n"
         foreach value [lrange $values 1 end] {append out "     - $value\n"}
     }

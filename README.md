@@ -103,7 +103,8 @@ Outside CI, `make crossings` runs each block's shortest bench and one whole read
 of the specification's ranges, `make ripple-sweep` runs twelve ripple phases at the fast corner,
 `make yield` reads 10,000 parts a corner on the chip model, and `make plots` runs the model bench,
 the offset bench and one read with its waveforms and draws the datasheet's plots in doc/plots with
-gnuplot (Debian package gnuplot-nox). Their results are in the datasheet. `make flow`
+gnuplot (Debian package gnuplot-nox). Their results are in the datasheet. After `make test`,
+`make electrical-table` writes the datasheet's table of every row from the run's spec tables. `make flow`
 takes the controller through the stock OpenROAD flow as the bench flow does, and leaves the run in
 build/flow.
 
