@@ -77,7 +77,7 @@ foreach {- index v weak strong} [regexp -all -line -inline \
     incr points
 }
 if {$points < 10} {fail "sense: $points points on the current curve"}
-if {![regexp -line {^release (\S+) (\S+) (\S+)$} $log -> v_start v_end t_tenth]} {
+if {![regexp -line {^release (\S+) (\S+) (\S+) (\S+)$} $log -> v_start v_end t_tenth i_end]} {
     fail "sense: no release record"
 }
 
@@ -110,9 +110,9 @@ foreach {- slice r} [regexp -all -line -inline {^fuse (\d) (\S+)$} $log] {
 }
 if {[array size r_fuse] != 10} {fail "fuses: [array size r_fuse] resistances read"}
 
-# The release slice has the blown replica's fuse, so its time constant gives the node capacitance.
+# The release slice's time constant over its own fuse's resistance gives the node capacitance.
 set tau [expr {($t_tenth - 100e-9) / log(10.0)}]
-set c_node [expr {$tau / $r_fuse(9)}]
+set c_node [expr {$tau * $i_end / $v_end}]
 append parameters "c_node 0 $c_node\n"
 
 # REFERENCE

@@ -279,7 +279,8 @@ circuit's calibration on transistors (the deck of the window bench) for the code
    * - I(V), weak pair alone and with the strong device
      - bias and one extracted slice, the fuse pin swept from 0 to vdd in 20 mV steps
    * - C_node
-     - a second slice on 20 kohm of rhigh, released at 100 ns; the time to 10% gives R C_node
+     - a second slice on 20 kohm of rhigh, released at 100 ns. The time to 10% of the step gives
+       R C_node, and the fuse's voltage over its current gives R
    * - R of every fuse
      - each fuse of the core and of the test pattern, as drawn there, at 20 uA
    * - tap and sampled vref of every code and the overrange point

@@ -35,7 +35,8 @@ vsettle_release settle_release_src 0 pwl(0 0 100n 0 100.1n {vdd})
 rsettle_release settle_release_src settle_release 1.5k
 xslice_release vdda 0 pbias_release node_release vref settle_release sample sample_b rst fire fire_b
 + q_release sense_slice
-xfuse_release node_release 0 0 rhigh w=1u l=13.42u
+vrelease_fuse node_release release_fuse 0
+xfuse_release release_fuse 0 0 rhigh w=1u l=13.42u
 
 .control
 * CURRENT AGAINST NODE
@@ -57,13 +58,15 @@ while n < length(dc1.nodes)
 end
 
 * NODE CAPACITANCE
-* The node settles from the strong level with the fuse resistance times its capacitance.
+* The node settles from the strong level with the fuse resistance times its capacitance. The
+* resistance is read at the end from the fuse's own current.
 alter vsettle dc = $&vdd
 tran 0.02n 200n
 meas tran v_start find v(node_release) at=100n
 meas tran v_end find v(node_release) at=199n
 let v_tenth = v_end + 0.1*(v_start - v_end)
 meas tran t_tenth when v(node_release)=$&v_tenth fall=1 from=100n
-echo "release $&v_start $&v_end $&t_tenth"
+meas tran i_end find i(vrelease_fuse) at=199n
+echo "release $&v_start $&v_end $&t_tenth $&i_end"
 .endc
 .end
