@@ -999,47 +999,47 @@ per run, wall time from each run's files):
      - Longest run (s)
    * - ripple
      - 36
-     - 63.6
-     - 124
+     - 64.9
+     - 129
    * - offset, drawn slice's configuration
      - 210
-     - 38.5
-     - 14
+     - 38.7
+     - 15
    * - window
      - 13
-     - 16.6
-     - 84
-   * - calfail
-     - 9
-     - 14.4
-     - 116
+     - 17.4
+     - 87
    * - standby
      - 4
-     - 13.5
-     - 228
+     - 13.7
+     - 215
+   * - calfail
+     - 9
+     - 13.3
+     - 103
    * - model
      - 3
-     - 12.4
-     - 252
+     - 11.9
+     - 247
    * - offset
      - 30
      - 5.3
-     - 11
+     - 12
    * - read
      - 3
      - 4.9
-     - 108
+     - 104
    * - blank, read_inverse
      - 2
      - 3.3
-     - 103
+     - 101
    * - ladder, slice, flow, standby_readback, cosim, shift, logic, conductance, leakage, reset, offset_known, offset_inverted
      - 24
-     - 7.1
-     - 81
+     - 6.9
+     - 77
 
-The whole CI run took 31.0 minutes on eight cores (193 CPU-minutes). The reader's spec check took
-18.2 minutes, its three planted faults 7.8 (the replica fault runs the model bench again at three
+The whole CI run took 31.3 minutes on eight cores (194 CPU-minutes). The reader's spec check took
+18.4 minutes, its three planted faults 7.9 (the replica fault runs the model bench again at three
 corners, about 4 minutes each), and the drawn slice's configuration about 5. CI is a minute over
 its aim of 30 minutes. The model bench's offset samples and its whole-circuit calibration are the
 parts that the fault repeats.
