@@ -77,15 +77,17 @@ conditions, the corner crossings, the ripple sweep and the model's yield run.
 | Controller in the stock OpenROAD flow: routing and antenna violations | 0 | 0 | flow |
 | Controller's worst setup and hold slack, 5% derate | 0 ns | 4.167 and 0.121 ns | flow, slow and fast |
 
-The model reads 10,000 parts a corner with no bit error (`make yield`). What is not met would be
-listed in `signoff/pending`, which `make test` prints; it is empty.
+The model reads 10,000 parts a corner with no bit error (`make yield`). What is not met is listed
+in `signoff/pending`, which `make test` prints: the CI time (31.3 minutes against an aim of 30) and
+the stretch row window_slip in the supply sweep of `make crossings` (19.0 mV at 1.23 V, fast). Both
+are the project's own rows and gate nothing.
 
 ## Use
 
 The project needs the sign-off tool `signoff`, which is installed on the build machine. It runs
 every bench of `signoff/lomtrim.toml` at the corners of the specification and holds each figure to
 its row. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. While
-rows stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
+rows of the specification stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
 
 Two commands do all the set-up and work, from a clone with the kit in `$PDK_ROOT/ihp-sg13g2`:
 
