@@ -1041,7 +1041,8 @@ per run, wall time from each run's files):
 The whole CI run took 31.3 minutes on eight cores (194 CPU-minutes). The reader's spec check took
 18.4 minutes, its three planted faults 7.9 (the replica fault runs the model bench again at three
 corners, about 4 minutes each), and the drawn slice's configuration about 5. CI is a minute over
-its aim of 30 minutes, which stands in signoff/pending. The model bench's offset samples and its whole-circuit calibration are the
+its aim of 30 minutes, which stands in signoff/pending. The last CI run, on the commit that
+added that row, took 34.9 minutes with the same results (spec check 20.4 minutes, faults 8.8). The model bench's offset samples and its whole-circuit calibration are the
 parts that the fault repeats.
 
 Known limits
