@@ -1,20 +1,5 @@
-drc off
-snap internal
-cellname create bias
-load bias
-
-# HELPERS
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
 source layout/shapes.tcl
-
-# Metal 1 landing for a lone contact, laid along x to meet the minimum area
-proc landing {x y} {
-    rect m1 [expr {$x - 0.22}] [expr {$y - 0.105}] [expr {$x + 0.22}] [expr {$y + 0.105}]
-}
+begin_cell bias
 
 # NMOS ROW
 # vssa, Mtie, ibias, Menable2, enable_mid, Menable1, pbias. The stack node has no contact.
@@ -41,9 +26,9 @@ rect poly 2.04 1.40 4.04 6.18
 rect poly 1.10 1.18 1.61 1.82
 rect poly 1.10 1.82 1.60 3.18
 poly_contact 1.33 1.50
-landing 1.33 1.50
+landing 1.33 1.50 x
 poly_contact 0.655 1.50
-landing 0.655 1.50
+landing 0.655 1.50 x
 
 # Mdiode's gate joins pbias below the PMOS row
 poly_contact 3.04 1.55
@@ -76,7 +61,4 @@ port_label bias_en metal1 1.50 1.50
 port_label bias_en_b metal1 0.48 1.50
 port_label pbias metal1 2.40 1.55
 
-# OUTPUT
-file mkdir build/layout
-select top cell
-gds write build/layout/bias.gds
+write_cell bias

@@ -1,48 +1,5 @@
-drc off
-snap internal
-cellname create sense_slice
-load sense_slice
-
-# HELPERS
-# Every shape goes through rect, which applies the current mirror (mirror_x, mirror_y).
-set mirror_x 1
-set mirror_y 1
-
-proc rect {layer x1 y1 x2 y2} {
-    global mirror_x mirror_y
-    set xa [expr {$mirror_x * $x1}]
-    set xb [expr {$mirror_x * $x2}]
-    set ya [expr {$mirror_y * $y1}]
-    set yb [expr {$mirror_y * $y2}]
-    box values [expr {min($xa, $xb)}]um [expr {min($ya, $yb)}]um [expr {max($xa, $xb)}]um [expr {max($ya, $yb)}]um
-    paint $layer
-}
-
 source layout/shapes.tcl
-
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.105}] [expr {$y - 0.15}] [expr {$x + 0.105}] [expr {$y + 0.15}]
-    rect m2 [expr {$x - 0.105}] [expr {$y - 0.15}] [expr {$x + 0.105}] [expr {$y + 0.15}]
-    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-# Metal 1 to metal 3, with a metal 2 landing large enough for its minimum area
-proc via_stack {x y} {
-    via1 $x $y
-    rect m2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
-    via2 $x $y
-}
-
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.105}] [expr {$y - 0.15}] [expr {$x + 0.105}] [expr {$y + 0.15}]
-    rect m3 [expr {$x - 0.105}] [expr {$y - 0.15}] [expr {$x + 0.105}] [expr {$y + 0.15}]
-    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-# Metal 1 landing for a lone contact, to meet the minimum area
-proc landing {x y} {
-    rect m1 [expr {$x - 0.105}] [expr {$y - 0.22}] [expr {$x + 0.105}] [expr {$y + 0.22}]
-}
+begin_cell sense_slice
 
 # LATCH HALF
 # One half of the cross-quad holds one finger of each latch device, with A (n1 drain) left of
@@ -347,7 +304,4 @@ port_label fire metal2 0.0 7.0
 port_label fire_b metal3 0.0 -8.9
 port_label q metal1 -7.08 3.0
 
-# OUTPUT
-file mkdir build/layout
-select top cell
-gds write build/layout/sense_slice.gds
+write_cell sense_slice

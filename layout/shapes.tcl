@@ -1,16 +1,31 @@
-# Every shape here goes through the rect of the script that sources this file, so a cell that
-# mirrors its halves mirrors these too.
+# Every shape goes through rect, which applies the current mirror (mirror_x, mirror_y), so a cell
+# that mirrors its halves mirrors these too.
+set mirror_x 1
+set mirror_y 1
 
-# Contact column on a diffusion strip, centered at x
-proc strip {type x y1 y2} {
-    rect $type [expr {$x - 0.08}] $y1 [expr {$x + 0.08}] $y2
-    rect m1 [expr {$x - 0.08}] [expr {$y1 - 0.05}] [expr {$x + 0.08}] [expr {$y2 + 0.05}]
+# CELL
+proc begin_cell {name} {
+    drc off
+    snap internal
+    cellname create $name
+    load $name
 }
 
-proc poly_contact {x y} {
-    rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect pc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.08}] [expr {$x + 0.13}] [expr {$y + 0.08}]
+proc write_cell {name} {
+    file mkdir build/layout
+    select top cell
+    gds write build/layout/$name.gds
+}
+
+# SHAPES
+proc rect {layer x1 y1 x2 y2} {
+    global mirror_x mirror_y
+    set xa [expr {$mirror_x * $x1}]
+    set xb [expr {$mirror_x * $x2}]
+    set ya [expr {$mirror_y * $y1}]
+    set yb [expr {$mirror_y * $y2}]
+    box values [expr {min($xa, $xb)}]um [expr {min($ya, $yb)}]um [expr {max($xa, $xb)}]um [expr {max($ya, $yb)}]um
+    paint $layer
 }
 
 # Straight wire of the given width between two points on one axis
@@ -23,6 +38,50 @@ proc wire {layer x1 y1 x2 y2 {width 0.2}} {
     }
 }
 
+# CONTACTS
+# Contact column on a diffusion strip, centered at x
+proc strip {type x y1 y2} {
+    rect $type [expr {$x - 0.08}] $y1 [expr {$x + 0.08}] $y2
+    rect m1 [expr {$x - 0.08}] [expr {$y1 - 0.05}] [expr {$x + 0.08}] [expr {$y2 + 0.05}]
+}
+
+proc poly_contact {x y} {
+    rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect pc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.08}] [expr {$x + 0.13}] [expr {$y + 0.08}]
+}
+
+# Metal 1 landing for a lone contact, long enough for the minimum area, laid along y or x
+proc landing {x y {along y}} {
+    if {$along eq "y"} {
+        rect m1 [expr {$x - 0.105}] [expr {$y - 0.22}] [expr {$x + 0.105}] [expr {$y + 0.22}]
+    } else {
+        rect m1 [expr {$x - 0.22}] [expr {$y - 0.105}] [expr {$x + 0.22}] [expr {$y + 0.105}]
+    }
+}
+
+# VIAS
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.105}] [expr {$y - 0.15}] [expr {$x + 0.105}] [expr {$y + 0.15}]
+    rect m2 [expr {$x - 0.105}] [expr {$y - 0.15}] [expr {$x + 0.105}] [expr {$y + 0.15}]
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.105}] [expr {$y - 0.15}] [expr {$x + 0.105}] [expr {$y + 0.15}]
+    rect m3 [expr {$x - 0.105}] [expr {$y - 0.15}] [expr {$x + 0.105}] [expr {$y + 0.15}]
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Metal 1 to metal 3, with a metal 2 landing large enough for its minimum area
+proc via_stack {x y} {
+    via1 $x $y
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    via2 $x $y
+}
+
+# LABELS
+# A label on a contact is moved by Magic from metal 1 to the contact, so ports sit beside them.
 proc port_label {name layer x y} {
     box values ${x}um ${y}um ${x}um ${y}um
     label $name c $layer
