@@ -44,7 +44,3 @@ C {devices/lab_pin.sym} 320 70 0 1 {name=l21 sig_type=std_logic lab=sn2}
 C {devices/lab_pin.sym} 280 100 0 0 {name=l22 sig_type=std_logic lab=out_b}
 C {devices/lab_pin.sym} 320 130 0 1 {name=l23 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 320 100 0 1 {name=l24 sig_type=std_logic lab=vssa}
-T {WIRE LOAD (estimate)} 500 -220 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 500 -60 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 500 -90 0 1 {name=l25 sig_type=std_logic lab=out_b}
-C {devices/lab_pin.sym} 500 -30 0 1 {name=l26 sig_type=std_logic lab=vssa}

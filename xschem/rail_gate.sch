@@ -17,7 +17,3 @@ C {devices/lab_pin.sym} 20 -150 0 1 {name=l1 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} -20 -120 0 0 {name=l2 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} 20 -90 0 1 {name=l3 sig_type=std_logic lab=vdda_sw}
 C {devices/lab_pin.sym} 20 -120 0 1 {name=l4 sig_type=std_logic lab=vdda}
-T {WIRE LOAD (estimate)} 300 -220 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 300 -60 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 300 -90 0 1 {name=l5 sig_type=std_logic lab=vdda_sw}
-C {devices/lab_pin.sym} 300 -30 0 1 {name=l6 sig_type=std_logic lab=vssa}
