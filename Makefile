@@ -5,7 +5,7 @@ export PDK := ihp-sg13g2
 
 PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-CELLS := bias sense_slice ladder vref_mux phase_gen shift_stage ctrl_buf rail_gate
+CELLS := bias sense_slice ladder vref_mux phase_gen shift_stage ctrl_buf rail_gate level_shift
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
 .PHONY: all netlists layout plots cosim logic flow test read clean crossings ripple-sweep yield \

@@ -25,8 +25,8 @@ run
 let t_end = tstop - 1n
 meas tran valid_level find v(valid) at=$&t_end
 meas tran cal_level find v(cal_fail) at=$&t_end
-let cal_failed = cal_level gt vhalf
-let finished = valid_level gt vhalf
+let cal_failed = cal_level gt vdhalf
+let finished = valid_level gt vdhalf
 print cal_failed finished
 if finished
   let missed = 1 - cal_failed

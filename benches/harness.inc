@@ -3,7 +3,7 @@
 .include ../spice/lomtrim.spice
 .param tclk=20n tedge=100p tpg=35.3n tpg_off=1 clk_pulses=1e6
 .param ripple_mvpp=0 ripple_phase=0 tstep=0.5n decode_word=1
-.param vddd={vdd}
+.param vddd={vdd} ibias_ua=10
 
 * SUPPLIES
 * Ripple sits on vdda and vssa in antiphase, each with ripple_mvpp peak to peak.
@@ -14,15 +14,17 @@ rsup_g vssa_src vssa 0.5
 vsup_d vddd 0 {vddd}
 
 * CLOCK AND POWER-GOOD
-vclk clk_src 0 pulse(0 {vdd} {tclk/2} {tedge} {tedge} {tclk/2-tedge} {tclk} {clk_pulses})
+* Both come from the logic domain, so they swing to vddd.
+vclk clk_src 0 pulse(0 {vddd} {tclk/2} {tedge} {tedge} {tclk/2-tedge} {tclk} {clk_pulses})
 rclk clk_src clk 50
-vpg pg_src 0 pwl(0 0 {tpg} 0 {tpg+tedge} {vdd} {tpg_off} {vdd} {tpg_off+tedge} 0)
+vpg pg_src 0 pwl(0 0 {tpg} 0 {tpg+tedge} {vddd} {tpg_off} {vddd} {tpg_off+tedge} 0)
 rpg pg_src pg 1k
 
 * BIAS GENERATOR (outside the IP)
-* The chip's 10 uA sink, a mirror that keeps running while pg is low. Its reference
-* current comes from the logic supply, so vdda carries only the reader's own current.
-iref vddd nref 10u
+* The chip's 10 uA sink, a mirror that keeps running while pg is low. Its reference current
+* comes from a supply of its own, so vdda and vddd carry only the reader's own current.
+vsup_ref vref_sup 0 {vddd}
+iref vref_sup nref {ibias_ua*1u}
 xref_diode nref nref vssa vssa sg13_lv_nmos w=4u l=8u ng=1
 xref_sink ibias nref vssa vssa sg13_lv_nmos w=4u l=8u ng=1
 * READER
@@ -42,5 +44,5 @@ cvalid valid 0 10f
 ccal cal_fail 0 10f
 
 .tran {tstep} {tstop}
-.csparam tclk={tclk} tedge={tedge} vhalf={vdd/2} tstop={tstop} decode_word={decode_word}
+.csparam tclk={tclk} tedge={tedge} vhalf={vdd/2} vdhalf={vddd/2} tstop={tstop} decode_word={decode_word}
 .csparam e0={e0} e1={e1} e2={e2} e3={e3} e4={e4} e5={e5} e6={e6} e7={e7}

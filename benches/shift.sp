@@ -1,19 +1,22 @@
 Shift chain: parallel load, nine shifts in the clk-low halves, decode as the trim bank does
+* Every control edge is placed in clock periods, so the bench runs at any clk frequency.
 .param tclk=20n tedge=100p tq=0.3n
+.param t_load={2.5*tclk+tq} t_shift={3.5*tclk+tq} t_end={12.5*tclk+tq}
 
 * SUPPLIES AND PINS
 vdda vdda 0 {vdd}
-vclk clk0 0 pulse(0 {vdd} 10n {tedge} {tedge} {tclk/2-tedge} {tclk})
+vddd vddd 0 {vdd}
+vclk clk0 0 pulse(0 {vdd} {tclk/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
 rclk clk0 clk 50
 vpg pg0 0 {vdd}
 rpg pg0 pg 1k
 
 * CONTROLLER OUTPUTS (through an output resistance like a standard cell's)
-vload load0 0 pwl(0 0 {50n+tq} 0 {50n+tq+tedge} {vdd} {70n+tq} {vdd} {70n+tq+tedge} 0)
+vload load0 0 pwl(0 0 {t_load} 0 {t_load+tedge} {vdd} {t_shift} {vdd} {t_shift+tedge} 0)
 rload load0 load_i 1.5k
-vsen shen0 0 pwl(0 0 {70n+tq} 0 {70n+tq+tedge} {vdd} {250n+tq} {vdd} {250n+tq+tedge} 0)
+vsen shen0 0 pwl(0 0 {t_shift} 0 {t_shift+tedge} {vdd} {t_end} {vdd} {t_end+tedge} 0)
 rsen shen0 shen_i 1.5k
-vclr clr0 0 pwl(0 {vdd} {50n+tq} {vdd} {50n+tq+tedge} 0 {250n+tq} 0 {250n+tq+tedge} {vdd})
+vclr clr0 0 pwl(0 {vdd} {t_load} {vdd} {t_load+tedge} 0 {t_end} 0 {t_end+tedge} {vdd})
 rclr clr0 clr_i 1.5k
 xbload vdda 0 load_i load load_b ctrl_buf
 xbshen vdda 0 shen_i shift_en shift_en_b ctrl_buf
@@ -22,6 +25,7 @@ xbclr vdda 0 clr_i clr clr_b ctrl_buf
 * SLICE OUTPUTS: d0..d9 = 1 0 1 1 0 0 1 0 0 1
 .param b0=1 b1=0 b2=1 b3=1 b4=0 b5=0 b6=1 b7=0 b8=0 b9=1
 .csparam b0={b0} b1={b1} b2={b2} b3={b3} b4={b4} b5={b5} b6={b6} b7={b7} b8={b8} b9={b9} vhalf={vdd/2}
+.csparam tclk={tclk}
 vd0 q0 0 {b0*vdd}
 vd1 q1 0 {b1*vdd}
 vd2 q2 0 {b2*vdd}
@@ -55,16 +59,16 @@ xs6 vdda 0 s7 d6 load load_b clr phi1 phi1_b phi2 phi2_b s6 shift_stage
 xs7 vdda 0 s8 d7 load load_b clr phi1 phi1_b phi2 phi2_b s7 shift_stage
 xs8 vdda 0 s9 d8 load load_b clr phi1 phi1_b phi2 phi2_b s8 shift_stage
 xs9 vdda 0 0 d9 load load_b clr phi1 phi1_b phi2 phi2_b s9 shift_stage
-xbout vdda 0 s0 sout sout_b ctrl_buf
+xshift_out vdda 0 vddd 0 s0 sout level_shift
 cpin sout 0 20f
 
-.tran 0.2n 280n
+.tran {tclk/100} {14*tclk}
 
 .control
 save v(sout) v(phi1) v(phi2)
 run
 
-* DECODE at the ten sen edges, 70 ns to 250 ns
+* DECODE at the ten rising clk edges while sen is high
 let expected = vector(10)
 let expected[0] = b0
 let expected[1] = b1
@@ -79,14 +83,15 @@ let expected[9] = b9
 let errors = 0
 let k = 0
 while k < 10
-  let tedge = 70e-9 + k*20e-9
+  let tedge = (3.5 + k)*tclk
   meas tran level find v(sout) at=$&tedge
   if (level gt vhalf) ne expected[k]
     let errors = errors + 1
   end
   let k = k + 1
 end
-meas tran after find v(sout) at=270e-9
+let t_after = 13.5*tclk
+meas tran after find v(sout) at=$&t_after
 if after gt vhalf
   let errors = errors + 1
 end

@@ -24,7 +24,10 @@
 * ccharge (1 V per nC) by the same Gear rule that gives every capacitive current. meas avg of
 * i(vsup_a) integrates the samples with the trapezoidal rule instead, which keeps part of the
 * charge that each clk edge moves in and out of vdda, up to 20 nA over a 100 ns window.
+* The level shifter of sout is the only analog block on vddd (the bias reference has a supply of
+* its own), so the meter takes the sum of both supplies.
 fcharge charge 0 vsup_a 1
+fcharge_logic charge 0 vsup_d 1
 ccharge charge 0 1n
 .ic v(charge)=0
 .csparam t_valid_check={t_valid_check} t_before={t_before} t_after={t_after} t_stopped={t_stopped} t_window={t_window}
@@ -60,7 +63,7 @@ let before_na = currents[0]
 let after_na = currents[1]
 let stopped_na = currents[2]
 print before_na after_na stopped_na
-if valid_seen gt vhalf
+if valid_seen gt vdhalf
   let i_off_na = vecmax(currents)
   print i_off_na
 end

@@ -17,19 +17,19 @@ run
 
 * CALIBRATION CODES
 * Decisions end on the falling edges of sample: 4 on ri, 4 on rb, overrange, read.
-meas tran t_pg when v(pg)=$&vhalf rise=1
+meas tran t_pg when v(pg)=$&vdhalf rise=1
 let decision = 1
 let codes = vector(11)
 let qs = vector(11)
 let stamps = vector(11)
 while decision le 10
-  meas tran t_sample when v(xdut.sample)=$&vhalf fall=$&decision
+  meas tran t_sample when v(xdut.sample)=$&vdhalf fall=$&decision
   let t_code = t_sample - 1n
   meas tran b0 find v(xdut.code0) at=$&t_code
   meas tran b1 find v(xdut.code1) at=$&t_code
   meas tran b2 find v(xdut.code2) at=$&t_code
   meas tran b3 find v(xdut.code3) at=$&t_code
-  let codes[decision] = (b0 gt vhalf) + 2*(b1 gt vhalf) + 4*(b2 gt vhalf) + 8*(b3 gt vhalf)
+  let codes[decision] = (b0 gt vdhalf) + 2*(b1 gt vdhalf) + 4*(b2 gt vdhalf) + 8*(b3 gt vdhalf)
   let stamps[decision] = t_sample
   let t_q = t_sample + 1.5*tclk - 1n
   if decision le 4
@@ -144,27 +144,27 @@ print read_errors
 * At the end of the run: after the load in a whole read, after the read decision in the window run.
 let t_end = tstop - 1n
 meas tran cal_level find v(cal_fail) at=$&t_end
-let cal_failed = cal_level gt vhalf
+let cal_failed = cal_level gt vdhalf
 print cal_failed
 
 * WORD
 * Decoded as the trim bank does: sout at each rising clk edge while sen is high.
 * No figure is printed unless exactly ten bits arrive and valid rises.
 if decode_word
-  meas tran t_valid when v(valid)=$&vhalf rise=1
+  meas tran t_valid when v(valid)=$&vdhalf rise=1
   let edges = 0
   let errors = 0
   let word = 0
   let t_edge = tclk/2 + tedge/2
   while t_edge lt tstop
     meas tran sen_level find v(sen) at=$&t_edge
-    if sen_level gt vhalf
+    if sen_level gt vdhalf
       meas tran bit find v(sout) at=$&t_edge
       if edges lt 10
-        if (bit gt vhalf) ne expected[edges]
+        if (bit gt vdhalf) ne expected[edges]
           let errors = errors + 1
         end
-        let word = word + (bit gt vhalf)*(2^edges)
+        let word = word + (bit gt vdhalf)*(2^edges)
       end
       let edges = edges + 1
     end

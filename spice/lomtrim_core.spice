@@ -1,5 +1,5 @@
 * Lomtrim analog core: ten sense slices, replica fuses, ladder, mux, shift chain and control buffers
-.subckt lomtrim_core vdda vssa ibias clk pg fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 fuse6 fuse7 sout q_ri q_rb
+.subckt lomtrim_core vdda vssa vddd vssd ibias clk pg fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 fuse6 fuse7 sout q_ri q_rb
 + bias_en_i settle_i code0_i code1_i code2_i code3_i over_i sample_i rst_b_i fire_i load_i shift_en_i clr_b_i
 
 * CONTROL BUFFERS
@@ -45,7 +45,8 @@ xfuse_ri fuse_ri vssa vssa rsil w=1u l=27.83u
 xfuse_rb fuse_rb vssa vssa rhigh w=1u l=13.42u
 
 * SHIFT CHAIN
-* sout leaves from stage 0 (d0 first). The serial input of stage 9 is tied low.
+* sout leaves from stage 0 (d0 first), shifted to the logic supply like every other output.
+* The serial input of stage 9 is tied low.
 xphase vdda vssa clk shift_en pg phi1 phi1_b phi2 phi2_b phase_gen
 xstage0 vdda vssa s1 q0 load load_b clr phi1 phi1_b phi2 phi2_b s0 shift_stage
 xstage1 vdda vssa s2 q1 load load_b clr phi1 phi1_b phi2 phi2_b s1 shift_stage
@@ -57,7 +58,7 @@ xstage6 vdda vssa s7 q6 load load_b clr phi1 phi1_b phi2 phi2_b s6 shift_stage
 xstage7 vdda vssa s8 q7 load load_b clr phi1 phi1_b phi2 phi2_b s7 shift_stage
 xstage8 vdda vssa s9 q_ri load load_b clr phi1 phi1_b phi2 phi2_b s8 shift_stage
 xstage9 vdda vssa vssa q_rb load load_b clr phi1 phi1_b phi2 phi2_b s9 shift_stage
-xbuf_sout vdda vssa s0 sout sout_b ctrl_buf
+xshift_sout vdda vssa vddd vssd s0 sout level_shift
 
 * WIRE LOAD (estimate: vref bus along ten slices)
 xwire_vref vref vssa cparasitic c=30f

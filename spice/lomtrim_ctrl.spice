@@ -9,7 +9,7 @@ cq_rb q_rb vssd 3f
 
 abridge_in [%vd(clk vssd) %vd(pg vssd) %vd(q_ri vssd) %vd(q_rb vssd)]
 + [d_clk d_pg d_q_ri d_q_rb] lomtrim_ctrl_in
-.model lomtrim_ctrl_in adc_bridge in_low={vdd/2} in_high={vdd/2}
+.model lomtrim_ctrl_in adc_bridge in_low={vddd/2} in_high={vddd/2}
 + rise_delay=20p fall_delay=20p
 
 * LOGIC

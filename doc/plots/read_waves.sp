@@ -10,6 +10,6 @@ set xtrtol=7
 run
 linearize
 wrdata read_waves.txt v(pg) v(xdut.settle) v(xdut.sample) v(xdut.fire) v(sen) v(sout) v(valid) v(xdut.xcore.vref) v(fuse0) v(fuse1) v(fuse3) v(xdut.xcore.fuse_rb) v(xdut.xcore.fuse_ri)
-meas tran t_valid when v(valid)=$&vhalf rise=1
+meas tran t_valid when v(valid)=$&vdhalf rise=1
 .endc
 .end
