@@ -59,4 +59,5 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=M8 l=0.13u w=0.5u ng=1 m=1 model=
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l29 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l30 sig_type=std_logic lab=x_b}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l31 sig_type=std_logic lab=vssd}
-C {devices/lab_pin.sym} 720 0 0 1 {name=l32 sig_type=std_logic lab=vssd}
+C {devices/lab_pin.sym} 720 0 0 1 {name=l32 sig_type=std_logic lab=vssa}
+T {Body on vssa, the one net that taps the substrate} 760 20 0 0 0.2 0.2 {}
