@@ -2,10 +2,16 @@ source layout/shapes.tcl
 begin_cell level_shift
 
 # COLUMN
-# NMOS at the bottom and PMOS above it, drains joined on the left at x0. With joined gates both
-# polys meet in a bar between the rows; split gates are contacted below and above the rows.
-proc column {x0 wn ln wp lp gates} {
-    set nsource [expr {$x0 + $ln + 0.38}]
+# NMOS at the bottom and PMOS above it, drains joined on the left at x0. An NMOS stack has two
+# minimum-length gates with no contact between them. With joined gates every poly meets in a bar
+# between the rows; split gates are contacted below the NMOS (at x0 + nx) and above the PMOS.
+proc column {x0 wn stack ln wp lp gates {nx 0.44}} {
+    if {$stack} {
+        set nsource [expr {$x0 + 0.89}]
+        rect poly [expr {$x0 + 0.57}] -0.70 [expr {$x0 + 0.70}] [expr {$wn + 0.18}]
+    } else {
+        set nsource [expr {$x0 + $ln + 0.38}]
+    }
     set psource [expr {$x0 + $lp + 0.38}]
     rect ndiff [expr {$x0 - 0.15}] 0.0 [expr {$nsource + 0.15}] $wn
     strip ndc $x0 0.07 [expr {$wn - 0.07}]
@@ -20,27 +26,32 @@ proc column {x0 wn ln wp lp gates} {
     set gate [expr {$x0 + 0.44}]
     if {$gates eq "joined"} {
         rect poly [expr {$x0 + 0.19}] -0.18 [expr {$x0 + 0.19 + $ln}] 1.65
+        if {$stack} {
+            rect poly [expr {$x0 + 0.57}] -0.18 [expr {$x0 + 0.70}] 1.65
+        }
         rect poly [expr {$x0 + 0.19}] 1.35 [expr {$x0 + 0.19 + $lp}] [expr {2.18 + $wp}]
         rect poly [expr {$x0 + 0.19}] 1.35 [expr {$x0 + 0.70}] 1.65
         poly_contact $gate 1.50
         landing $gate 1.50
     } else {
+        set lower [expr {$x0 + $nx}]
         rect poly [expr {$x0 + 0.19}] -0.70 [expr {$x0 + 0.19 + $ln}] [expr {$wn + 0.18}]
+        rect poly [expr {min($lower - 0.15, $x0 + 0.19)}] -0.70 [expr {max($lower + 0.15, $x0 + 0.19 + $ln)}] -0.40
+        poly_contact $lower -0.55
+        landing $lower -0.55
         rect poly [expr {$x0 + 0.19}] 1.82 [expr {$x0 + 0.19 + $lp}] 4.60
-        poly_contact $gate -0.55
-        landing $gate -0.55
         poly_contact $gate 4.45
         landing $gate 4.45
     }
 }
 
 # DEVICES
-# Input inverter on vdda (M1, M2), pull-downs with the cross-coupled PMOS on vddd (M5 and M3,
-# M6 and M4), output inverter on vddd (M7, M8).
-column 0.0 0.5 0.5 1.0 0.5 joined
-column 3.0 1.0 0.5 0.5 0.5 split
-column 5.0 1.0 0.5 0.5 0.5 split
-column 7.0 0.5 0.13 2.0 0.5 joined
+# Input inverter on vdda (M1, M2 and M3), pull-downs with the cross-coupled PMOS on vddd (M6 and
+# M7 under M4, M8 under M5), output inverter on vddd (M9, M10).
+column 0.0 1.0 1 0.13 1.0 0.5 joined
+column 3.0 1.0 1 0.13 0.5 0.5 split
+column 5.0 1.0 0 0.13 0.5 0.5 split -0.05
+column 7.0 0.5 0 0.13 1.0 0.5 joined
 
 # SIGNALS
 # in and x_b in metal 3, in_b and x in metal 2
@@ -50,9 +61,9 @@ wire m3 0.44 1.50 0.44 -0.55
 wire m3 0.44 -0.55 3.44 -0.55
 
 via1 0.0 0.80
-via1 5.44 -0.55
-wire m2 0.0 0.80 5.44 0.80
-wire m2 5.44 0.80 5.44 -0.55
+via1 4.95 -0.55
+wire m2 0.0 0.80 4.95 0.80
+wire m2 4.95 0.80 4.95 -0.55
 
 via1 5.0 2.30
 via1 3.44 4.45

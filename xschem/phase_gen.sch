@@ -233,16 +233,3 @@ C {devices/lab_pin.sym} 2700 180 0 1 {name=l166 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/cap_cmim.sym} 2900 150 0 0 {name=C4 model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2900 120 0 1 {name=l167 sig_type=std_logic lab=n2d}
 C {devices/lab_pin.sym} 2900 180 0 1 {name=l168 sig_type=std_logic lab=vssa}
-T {WIRE LOAD (estimate: phase lines run along ten stages)} 1400 200 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 300 0 0 {name=C5 model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} 1400 270 0 1 {name=l169 sig_type=std_logic lab=phi1}
-C {devices/lab_pin.sym} 1400 330 0 1 {name=l170 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 1500 300 0 0 {name=C6 model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} 1500 270 0 1 {name=l171 sig_type=std_logic lab=phi1_b}
-C {devices/lab_pin.sym} 1500 330 0 1 {name=l172 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 1600 300 0 0 {name=C7 model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} 1600 270 0 1 {name=l173 sig_type=std_logic lab=phi2}
-C {devices/lab_pin.sym} 1600 330 0 1 {name=l174 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 1700 300 0 0 {name=C8 model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} 1700 270 0 1 {name=l175 sig_type=std_logic lab=phi2_b}
-C {devices/lab_pin.sym} 1700 330 0 1 {name=l176 sig_type=std_logic lab=vssa}
