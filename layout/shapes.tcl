@@ -86,3 +86,49 @@ proc port_label {name layer x y} {
     box values ${x}um ${y}um ${x}um ${y}um
     label $name c $layer
 }
+
+# MARKER LAYERS
+# Magic leaves EXTBlock (111/0) out of its GDS for rppd and rhigh, and nSD (7/0) for rhigh. Such a
+# layer is written here as a GDS cell of its own, read back with 'gds readonly true' and placed at
+# the origin, so that gds write copies it unchanged. Boxes are in um, x1 y1 x2 y2 each, unmirrored.
+proc gds_record {type {data ""}} {
+    return [binary format SH4 [expr {4 + [string length $data]}] $type]$data
+}
+
+proc gds_string {text} {
+    if {[string length $text] % 2} { append text "\0" }
+    return $text
+}
+
+proc gds_marker {name layer datatype boxes} {
+    set stamp [binary format S12 {70 1 1 0 0 0 70 1 1 0 0 0}]
+    set data [gds_record 0002 [binary format S 600]]
+    append data [gds_record 0102 $stamp] [gds_record 0206 [gds_string $name]]
+    # 1e-3 um user unit and 1e-9 m database unit, as GDS reals
+    append data [gds_record 0305 [binary format H* 3e4189374bc6a7f03944b82fa09b5a54]]
+    append data [gds_record 0502 $stamp] [gds_record 0606 [gds_string $name]]
+    foreach {x1 y1 x2 y2} $boxes {
+        set points {}
+        foreach {x y} [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1] {
+            lappend points [expr {round($x * 1000)}] [expr {round($y * 1000)}]
+        }
+        append data [gds_record 0800] [gds_record 0D02 [binary format S $layer]]
+        append data [gds_record 0E02 [binary format S $datatype]] [gds_record 1003 [binary format I* $points]]
+        append data [gds_record 1100]
+    }
+    append data [gds_record 0700] [gds_record 0400]
+
+    file mkdir build/layout
+    set path build/layout/${name}.gds
+    set channel [open $path wb]
+    puts -nonewline $channel $data
+    close $channel
+
+    set parent [cellname list self]
+    gds readonly true
+    gds read $path
+    load $parent
+    box values 0 0 0 0
+    getcell $name child 0 0 parent 0 0
+    gds readonly false
+}

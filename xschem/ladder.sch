@@ -156,56 +156,3 @@ T {rppd 4u x 7u, 470 ohm per unit at typical, 15 kohm in all. The taps must refi
 T {one sample: at 60 kohm the sampled vref stayed 21 mV low at code 15 (slow).} 160 -1440 0 0 0.2 0.2 {}
 T {Each half unit is two full units in parallel, so it tracks the full units} 160 -1420 0 0 0.2 0.2 {}
 T {in sheet and head resistance over temperature. tov sits between two half units.} 160 -1400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 -1300 0 0 {name=C1 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 800 -1330 0 1 {name=l81 sig_type=std_logic lab=t0}
-C {devices/lab_pin.sym} 800 -1270 0 1 {name=l82 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 800 -1220 0 0 {name=C2 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 800 -1250 0 1 {name=l83 sig_type=std_logic lab=t1}
-C {devices/lab_pin.sym} 800 -1190 0 1 {name=l84 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 800 -1140 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 800 -1170 0 1 {name=l85 sig_type=std_logic lab=t2}
-C {devices/lab_pin.sym} 800 -1110 0 1 {name=l86 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 800 -1060 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 800 -1090 0 1 {name=l87 sig_type=std_logic lab=t3}
-C {devices/lab_pin.sym} 800 -1030 0 1 {name=l88 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 800 -980 0 0 {name=C5 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 800 -1010 0 1 {name=l89 sig_type=std_logic lab=t4}
-C {devices/lab_pin.sym} 800 -950 0 1 {name=l90 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 800 -900 0 0 {name=C6 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 800 -930 0 1 {name=l91 sig_type=std_logic lab=t5}
-C {devices/lab_pin.sym} 800 -870 0 1 {name=l92 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 800 -820 0 0 {name=C7 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 800 -850 0 1 {name=l93 sig_type=std_logic lab=t6}
-C {devices/lab_pin.sym} 800 -790 0 1 {name=l94 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 800 -740 0 0 {name=C8 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 800 -770 0 1 {name=l95 sig_type=std_logic lab=t7}
-C {devices/lab_pin.sym} 800 -710 0 1 {name=l96 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 800 -660 0 0 {name=C9 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 800 -690 0 1 {name=l97 sig_type=std_logic lab=t8}
-C {devices/lab_pin.sym} 800 -630 0 1 {name=l98 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 800 -580 0 0 {name=C10 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 800 -610 0 1 {name=l99 sig_type=std_logic lab=t9}
-C {devices/lab_pin.sym} 800 -550 0 1 {name=l100 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 800 -500 0 0 {name=C11 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 800 -530 0 1 {name=l101 sig_type=std_logic lab=t10}
-C {devices/lab_pin.sym} 800 -470 0 1 {name=l102 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 800 -420 0 0 {name=C12 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 800 -450 0 1 {name=l103 sig_type=std_logic lab=t11}
-C {devices/lab_pin.sym} 800 -390 0 1 {name=l104 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 800 -340 0 0 {name=C13 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 800 -370 0 1 {name=l105 sig_type=std_logic lab=t12}
-C {devices/lab_pin.sym} 800 -310 0 1 {name=l106 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 800 -260 0 0 {name=C14 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 800 -290 0 1 {name=l107 sig_type=std_logic lab=t13}
-C {devices/lab_pin.sym} 800 -230 0 1 {name=l108 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 800 -180 0 0 {name=C15 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 800 -210 0 1 {name=l109 sig_type=std_logic lab=t14}
-C {devices/lab_pin.sym} 800 -150 0 1 {name=l110 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 800 -100 0 0 {name=C16 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 800 -130 0 1 {name=l111 sig_type=std_logic lab=t15}
-C {devices/lab_pin.sym} 800 -70 0 1 {name=l112 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 800 -20 0 0 {name=C17 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 800 -50 0 1 {name=l113 sig_type=std_logic lab=tov}
-C {devices/lab_pin.sym} 800 10 0 1 {name=l114 sig_type=std_logic lab=vssa}
-T {WIRE LOADS} 760 -1380 0 0 0.3 0.3 {}
-T {Wire load estimates} 840 -1330 0 0 0.2 0.2 {}
