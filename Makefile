@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := bias sense_slice ladder vref_mux phase_gen shift_stage ctrl_buf rail_gate level_shift
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlists layout plots cosim logic flow test read clean crossings ripple-sweep yield \
+.PHONY: all netlists layout floorplan plots cosim logic flow test read clean crossings ripple-sweep yield \
 	electrical-table
 
 all: netlists layout cosim logic
@@ -25,13 +25,20 @@ build/xschem/%.spice: xschem/%.sch
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-DRAWN := sense_slice bias
+DRAWN := sense_slice bias ladder vref_mux phase_gen shift_stage ctrl_buf rail_gate level_shift
 
 layout: $(patsubst %,build/layout/%.gds,$(DRAWN))
 
 build/layout/%.gds: layout/%.tcl layout/shapes.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@
+
+# FLOORPLAN
+# Not part of CI: the wire loads that it writes (spice/lomtrim_wires.spice) and the picture are
+# committed. It places the drawn cells as the core is floorplanned and prints each net's run.
+floorplan: layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/floorplan.tcl </dev/null
+	$(PYTHON_EXE) layout/layout_png.py build/layout/lomtrim_floorplan.gds doc/plots/core_floorplan.png
 
 # PLOTS
 # Not part of CI: the pictures are committed. The model bench at the three corners, the offset
@@ -41,7 +48,7 @@ plots: all
 	signoff sim signoff/lomtrim.toml offset --corner tt --samples 30 --out build/plots/offset
 	signoff sim doc/plots/plots.toml read_waves --corner tt --out build/plots/read
 	tclsh doc/plots/plots.tcl build/plots doc/plots
-	$(PYTHON_EXE) layout/sense_slice_png.py build/layout/sense_slice.gds doc/plots/sense_slice_layout.png
+	$(PYTHON_EXE) layout/layout_png.py build/layout/sense_slice.gds doc/plots/sense_slice_layout.png
 
 # CONTROLLER
 cosim:
@@ -69,21 +76,22 @@ clean:
 	rm -rf build
 
 # SIGN-OFF
-# signoff runs every bench at its corners; only SIGNOFF PASS is signed off.
+# signoff runs every bench at its corners; only SIGNOFF PASS is signed off. Each drawn block has a
+# configuration of kind analog of its own.
+ANALOG := sense_slice bias ladder vref_mux phase_gen shift_stage ctrl_buf rail_gate level_shift
+
 test: all
 	$(MAKE) -C rtl tb tb_gates
-	signoff run signoff/lomtrim.toml
-	signoff run signoff/sense_slice.toml
-	@echo "signoff/pending:"
-	@cat signoff/pending
+	@status=0; \
+	for config in lomtrim $(ANALOG); do signoff run signoff/$$config.toml || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # DATASHEET TABLE
-# After make test: the electrical table of doc/datasheet.rst from the spec tables of both runs.
+# After make test: the electrical table of doc/datasheet.rst from the spec tables of every run.
 RUN_NAME ?= the CI run of make test
 electrical-table:
 	tclsh doc/electrical_table.tcl "$(RUN_NAME)" doc/electrical_table.rst \
-	    signoff/lomtrim.toml build/signoff/lomtrim/spec/table.md \
-	    signoff/sense_slice.toml build/signoff/sense_slice/spec/table.md
+	    $(foreach config,lomtrim $(ANALOG),signoff/$(config).toml build/signoff/$(config)/spec/table.md)
 
 # MAIN JOB
 # One power-up read of the test pattern at typical.

@@ -33,14 +33,15 @@ proc spec_rows {path} {
 proc source_of {config name bench status} {
     if {$name eq "logic_leakage"} {return "synthesised controller on the kit's standard-cell netlists"}
     switch -- $bench {
-        model {return "model, from extracted slice and schematic blocks"}
+        model {return "model, from extracted blocks"}
         logic {return "model and RTL"}
         reset {return "RTL"}
         flow {return "routed controller"}
     }
-    if {[string match *sense_slice* $config]} {return "extracted slice"}
-    if {[string match *schematic* $status]} {return "extracted slice and bias, schematic blocks"}
-    return "extracted slice and bias"
+    if {[string match *schematic* $status]} {return "schematic of a block not yet drawn"}
+    set cell [file rootname [file tail $config]]
+    if {$cell eq "lomtrim"} {return "extracted core"}
+    return "extracted $cell"
 }
 
 proc margin {limit worst} {

@@ -60,6 +60,7 @@ xstage8 vdda vssa s9 q_ri load load_b clr phi1 phi1_b phi2 phi2_b s8 shift_stage
 xstage9 vdda vssa vssa q_rb load load_b clr phi1 phi1_b phi2 phi2_b s9 shift_stage
 xshift_sout vdda vssa vddd vssd s0 sout level_shift
 
-* WIRE LOAD (estimate: vref bus along ten slices)
-xwire_vref vref vssa cparasitic c=30f
+* WIRE LOADS
+* Every net between the drawn cells, from the floorplan of the core (layout/floorplan.tcl).
+.include lomtrim_wires.spice
 .ends lomtrim_core

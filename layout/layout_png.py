@@ -1,4 +1,4 @@
-"""Generates doc/plots/sense_slice_layout.png from build/layout/sense_slice.gds, with the kit's layer colours."""
+"""Draws a GDS file as a PNG picture with the kit's layer colours (the datasheet's layout plots)."""
 
 import os
 import sys
