@@ -482,7 +482,8 @@ C {devices/lab_pin.sym} 1280 -170 0 1 {name=l351 sig_type=std_logic lab=group3}
 C {devices/lab_pin.sym} 1280 -200 0 1 {name=l352 sig_type=std_logic lab=vdda}
 T {GROUP AND OVERRANGE GATES} 1560 -1600 0 0 0.3 0.3 {}
 T {N 8u/0.5u and P 4u/0.5u. With the 15 kohm ladder, vref settles within 1 mV in the 60 ns before sample falls.} 1560 -1560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -1400 0 0 {name=M89 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NMOS in two fingers of 4u around the vref contact, so each gate row matches the 4u tap gates above it} 1560 -1520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -1400 0 0 {name=M89 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -1430 0 1 {name=l353 sig_type=std_logic lab=group0}
 C {devices/lab_pin.sym} 1580 -1400 0 0 {name=l354 sig_type=std_logic lab=hi0}
 C {devices/lab_pin.sym} 1620 -1370 0 1 {name=l355 sig_type=std_logic lab=vref}
@@ -492,7 +493,7 @@ C {devices/lab_pin.sym} 1780 -1430 0 1 {name=l357 sig_type=std_logic lab=group0}
 C {devices/lab_pin.sym} 1740 -1400 0 0 {name=l358 sig_type=std_logic lab=hi0_b}
 C {devices/lab_pin.sym} 1780 -1370 0 1 {name=l359 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 1780 -1400 0 1 {name=l360 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -1320 0 0 {name=M91 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -1320 0 0 {name=M91 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -1350 0 1 {name=l361 sig_type=std_logic lab=group1}
 C {devices/lab_pin.sym} 1580 -1320 0 0 {name=l362 sig_type=std_logic lab=hi1}
 C {devices/lab_pin.sym} 1620 -1290 0 1 {name=l363 sig_type=std_logic lab=vref}
@@ -502,7 +503,7 @@ C {devices/lab_pin.sym} 1780 -1350 0 1 {name=l365 sig_type=std_logic lab=group1}
 C {devices/lab_pin.sym} 1740 -1320 0 0 {name=l366 sig_type=std_logic lab=hi1_b}
 C {devices/lab_pin.sym} 1780 -1290 0 1 {name=l367 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 1780 -1320 0 1 {name=l368 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -1240 0 0 {name=M93 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -1240 0 0 {name=M93 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -1270 0 1 {name=l369 sig_type=std_logic lab=group2}
 C {devices/lab_pin.sym} 1580 -1240 0 0 {name=l370 sig_type=std_logic lab=hi2}
 C {devices/lab_pin.sym} 1620 -1210 0 1 {name=l371 sig_type=std_logic lab=vref}
@@ -512,7 +513,7 @@ C {devices/lab_pin.sym} 1780 -1270 0 1 {name=l373 sig_type=std_logic lab=group2}
 C {devices/lab_pin.sym} 1740 -1240 0 0 {name=l374 sig_type=std_logic lab=hi2_b}
 C {devices/lab_pin.sym} 1780 -1210 0 1 {name=l375 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 1780 -1240 0 1 {name=l376 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -1160 0 0 {name=M95 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -1160 0 0 {name=M95 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -1190 0 1 {name=l377 sig_type=std_logic lab=group3}
 C {devices/lab_pin.sym} 1580 -1160 0 0 {name=l378 sig_type=std_logic lab=hi3}
 C {devices/lab_pin.sym} 1620 -1130 0 1 {name=l379 sig_type=std_logic lab=vref}
@@ -522,7 +523,7 @@ C {devices/lab_pin.sym} 1780 -1190 0 1 {name=l381 sig_type=std_logic lab=group3}
 C {devices/lab_pin.sym} 1740 -1160 0 0 {name=l382 sig_type=std_logic lab=hi3_b}
 C {devices/lab_pin.sym} 1780 -1130 0 1 {name=l383 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 1780 -1160 0 1 {name=l384 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -1080 0 0 {name=M97 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -1080 0 0 {name=M97 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -1110 0 1 {name=l385 sig_type=std_logic lab=tov}
 C {devices/lab_pin.sym} 1580 -1080 0 0 {name=l386 sig_type=std_logic lab=over}
 C {devices/lab_pin.sym} 1620 -1050 0 1 {name=l387 sig_type=std_logic lab=vref}
@@ -532,20 +533,3 @@ C {devices/lab_pin.sym} 1780 -1110 0 1 {name=l389 sig_type=std_logic lab=tov}
 C {devices/lab_pin.sym} 1740 -1080 0 0 {name=l390 sig_type=std_logic lab=over_b}
 C {devices/lab_pin.sym} 1780 -1050 0 1 {name=l391 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 1780 -1080 0 1 {name=l392 sig_type=std_logic lab=vdda}
-T {WIRE LOADS} 2000 -1480 0 0 0.3 0.3 {}
-T {Wire load estimates} 2040 -1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 -1400 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 2000 -1430 0 1 {name=l393 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 2000 -1370 0 1 {name=l394 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 2000 -1300 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 2000 -1330 0 1 {name=l395 sig_type=std_logic lab=group0}
-C {devices/lab_pin.sym} 2000 -1270 0 1 {name=l396 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 2000 -1200 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 2000 -1230 0 1 {name=l397 sig_type=std_logic lab=group1}
-C {devices/lab_pin.sym} 2000 -1170 0 1 {name=l398 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 2000 -1100 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 2000 -1130 0 1 {name=l399 sig_type=std_logic lab=group2}
-C {devices/lab_pin.sym} 2000 -1070 0 1 {name=l400 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 2000 -1000 0 0 {name=C5 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 2000 -1030 0 1 {name=l401 sig_type=std_logic lab=group3}
-C {devices/lab_pin.sym} 2000 -970 0 1 {name=l402 sig_type=std_logic lab=vssa}
