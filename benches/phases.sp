@@ -22,13 +22,6 @@ rloadb loadb0 load_b 1.5k
 vclr clr0 0 pwl(0 {vdd} {30n+tq} {vdd} {30n+tq+tedge} 0)
 rclr clr0 clr 1.5k
 
-* NEXT STAGE
-* The shift stage is read in from its schematic netlist under a local name. A configuration of
-* kind analog simulates each cell that it lists from its layout, and the stage is not drawn yet.
-.subckt stage vdda vssa din d load load_b clr phi1 phi1_b phi2 phi2_b dout
-.include $ROOT/build/xschem/shift_stage.spice
-.ends stage
-
 * SLICE OUTPUTS: 1 0 1 0 ...
 vone one 0 {vdd}
 rq0 one d0 1k
@@ -43,24 +36,18 @@ rq8 one d8 1k
 rq9 0 d9 1k
 
 * GENERATOR AND SHIFT ROW
+* The phase lines' wiring along the row comes from the drawn stages, whose tracks span the pitch.
 xphase vdda 0 clk shift_en pg phi1 phi1_b phi2 phi2_b phase_gen
-xs0 vdda 0 s1 d0 load load_b clr phi1 phi1_b phi2 phi2_b s0 stage
-xs1 vdda 0 s2 d1 load load_b clr phi1 phi1_b phi2 phi2_b s1 stage
-xs2 vdda 0 s3 d2 load load_b clr phi1 phi1_b phi2 phi2_b s2 stage
-xs3 vdda 0 s4 d3 load load_b clr phi1 phi1_b phi2 phi2_b s3 stage
-xs4 vdda 0 s5 d4 load load_b clr phi1 phi1_b phi2 phi2_b s4 stage
-xs5 vdda 0 s6 d5 load load_b clr phi1 phi1_b phi2 phi2_b s5 stage
-xs6 vdda 0 s7 d6 load load_b clr phi1 phi1_b phi2 phi2_b s6 stage
-xs7 vdda 0 s8 d7 load load_b clr phi1 phi1_b phi2 phi2_b s7 stage
-xs8 vdda 0 s9 d8 load load_b clr phi1 phi1_b phi2 phi2_b s8 stage
-xs9 vdda 0 0 d9 load load_b clr phi1 phi1_b phi2 phi2_b s9 stage
-
-* ROW WIRING
-* Each phase line runs 260 um along the shift row, outside the generator's own layout.
-xwire1 phi1 0 cparasitic c=15f
-xwire1b phi1_b 0 cparasitic c=15f
-xwire2 phi2 0 cparasitic c=15f
-xwire2b phi2_b 0 cparasitic c=15f
+xs0 vdda 0 s1 d0 load load_b clr phi1 phi1_b phi2 phi2_b s0 shift_stage
+xs1 vdda 0 s2 d1 load load_b clr phi1 phi1_b phi2 phi2_b s1 shift_stage
+xs2 vdda 0 s3 d2 load load_b clr phi1 phi1_b phi2 phi2_b s2 shift_stage
+xs3 vdda 0 s4 d3 load load_b clr phi1 phi1_b phi2 phi2_b s3 shift_stage
+xs4 vdda 0 s5 d4 load load_b clr phi1 phi1_b phi2 phi2_b s4 shift_stage
+xs5 vdda 0 s6 d5 load load_b clr phi1 phi1_b phi2 phi2_b s5 shift_stage
+xs6 vdda 0 s7 d6 load load_b clr phi1 phi1_b phi2 phi2_b s6 shift_stage
+xs7 vdda 0 s8 d7 load load_b clr phi1 phi1_b phi2 phi2_b s7 shift_stage
+xs8 vdda 0 s9 d8 load load_b clr phi1 phi1_b phi2 phi2_b s8 shift_stage
+xs9 vdda 0 0 d9 load load_b clr phi1 phi1_b phi2 phi2_b s9 shift_stage
 
 .tran 0.05n 330n
 

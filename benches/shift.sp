@@ -68,6 +68,10 @@ cpin sout 0 20f
 save v(sout) v(phi1) v(phi2)
 run
 
+* A run that stopped early leaves stale measures, so no figure is printed unless it reached the end.
+let t_last = time[length(time) - 1]
+let finished = t_last gt 13.9*tclk
+
 * DECODE at the ten rising clk edges while sen is high
 let expected = vector(10)
 let expected[0] = b0
@@ -104,6 +108,8 @@ let nonoverlap_ns = 1e9*gap12
 if gap21 lt gap12
   let nonoverlap_ns = 1e9*gap21
 end
-print bit_errors nonoverlap_ns
+if finished
+  print bit_errors nonoverlap_ns
+end
 .endc
 .end

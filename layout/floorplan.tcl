@@ -63,7 +63,16 @@ proc centre {name} {
     lassign $::placed($name) x1 y1 x2 y2
     return [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
 }
+# A net into the shift row ends at the near side of stage 0, since its tracks run through the
+# abutted stages and are extracted with them.
 proc run_length {from to} {
+    if {[string match stage* $to] && ![string match slice* $from]} {
+        lassign $::placed($from) fx1 fy1 fx2 fy2
+        lassign $::placed(stage0) tx1 ty1 tx2 ty2
+        lassign [centre $from] fx fy
+        lassign [centre stage0] tx ty
+        return [expr {max(0.0, $tx1 - $fx2) + abs($ty - $fy)}]
+    }
     lassign $::placed($from) fx1 fy1 fx2 fy2
     lassign $::placed($to) tx1 ty1 tx2 ty2
     lassign [centre $from] fx fy

@@ -82,10 +82,3 @@ C {devices/lab_pin.sym} 920 -50 0 1 {name=l45 sig_type=std_logic lab=dout}
 C {devices/lab_pin.sym} 880 -20 0 0 {name=l46 sig_type=std_logic lab=clr}
 C {devices/lab_pin.sym} 920 10 0 1 {name=l47 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 920 -20 0 1 {name=l48 sig_type=std_logic lab=vssa}
-T {WIRE LOAD (estimate)} 1200 -320 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 -140 0 0 {name=C1 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 1200 -170 0 1 {name=l49 sig_type=std_logic lab=m}
-C {devices/lab_pin.sym} 1200 -110 0 1 {name=l50 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 1300 -140 0 0 {name=C2 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 1300 -170 0 1 {name=l51 sig_type=std_logic lab=dout}
-C {devices/lab_pin.sym} 1300 -110 0 1 {name=l52 sig_type=std_logic lab=vssa}
