@@ -45,9 +45,10 @@ ccal cal_fail 0 10f
 
 * SOLVER
 * A whole-circuit run spends its time in the transistor models, once for every Newton iteration.
-* Trapezoidal integration, a relative tolerance of 2e-3 and a 5 ns step limit take 40% of the
-* iterations out of a read, KLU a further part of the factoring, with every code, word and cal_fail
-* as before and the windows within 0.2 mV.
+* Trapezoidal integration, a relative tolerance of 2e-3 and a 5 ns step limit take 35% of the
+* iterations out of a read, and KLU three quarters of the factoring: a read at fast took 58 CPU-s
+* where Gear, 1e-3 and the 0.5 ns print step as limit took 111, with the same codes, word and
+* cal_fail and the window within 0.01 mV.
 .param tmax=5n
 .option klu method=trap reltol=2e-3
 .tran {tstep} {tstop} 0 {tmax}

@@ -391,3 +391,72 @@ shown.
      - minor
      - Rewritten from the CI run.
      - Datasheet and README.
+
+Review of the finished reader
+-----------------------------
+
+With both configurations signed off, a reviewer who had no part in the design read the netlists,
+benches, model and controller, reran the window bench at fast and the offset bench at the rb level
+at tt, and ran nineteen whole-circuit cases that the benches never ran (random fuses, unlocked
+ripple at 80 and 150 mV, crossings, unequal supplies during a read, ibias 15% low and 20% high, a
+10 MHz clock). All read the right word with cal_fail low, with the smallest window 62.4 mV (ibias
+8.5 uA at fast, c_rb 4). No serious fault was found. The fixes below came with the drawing of every
+remaining block, so the rows that cover them run on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R6-1
+     - sout left from a control buffer on vdda although every output is stated on vddd, clk, pg,
+       q_ri and q_rb crossed between the supplies unshifted, and every active bench ran with vddd
+       equal to vdda.
+     - moderate
+     - sout leaves through a level shifter (level_shift, drawn) to vddd. clk and pg reach the
+       phase generator at the vddd level and the controller's outputs reach the buffers at the
+       vddd level, which is harmless across the supply range: each such gate is a static CMOS
+       input whose other device is fully on, and its PMOS sees at most 0.24 V of gate drive when
+       the input is high below vdda, which only slows it. q_ri and q_rb enter the controller from
+       vdda. The datasheet states the allowed difference (both supplies anywhere in 1.08 to
+       1.32 V).
+     - Rows read_vddd_low (fast, vddd 1.08 V under vdda 1.32 V) and read_vddd_high (slow, vddd
+       1.32 V over vdda 1.08 V), each with its valid time and cal_fail; standby_unequal_supplies;
+       the level shifter's own row shift_delay at both supply orders.
+   * - R6-2
+     - The window depends on ibias through the ladder quantisation: 8.5 uA at fast moves c_rb from
+       5 to 4, and no ibias range was stated.
+     - moderate
+     - The stated range is 8.5 to 11.5 uA. In it the blown replica's node at fast lies between 5.1
+       and 7.0 tap pitches above vssa, where the window formula gives at least 1.35 pitches (56 mV),
+       so the range needs no design change. Below about 7.4 uA at fast the window could fall to
+       0.875 of a pitch (36 mV).
+     - Rows window_ibias and window_ibias_calibrates at 8.5 and 11.5 uA at every corner.
+   * - R6-3
+     - The shift chain is dynamic and no lowest clock frequency was stated.
+     - minor
+     - Measured on the ten extracted stages at fast: the word arrives with tclk up to 950 ns and
+       is lost at 960 ns, where a slave node at 0 charges through its load gate toward d. The
+       stated lowest clock is 4 MHz, a factor of 3.8 in hold time.
+     - Row lowest_clock of the shift stage's configuration at 4 MHz, at every corner; one whole
+       read at 4 MHz at fast outside CI.
+   * - R6-4
+     - The bias block was drawn but had no configuration or row of its own.
+     - minor
+     - signoff/bias.toml, with the weak pairs of the ten drawn slices as load.
+     - Row weak_current (weak pair current against twice ibias, intact and blown fuse).
+   * - R6-5
+     - A whole read cost 166 CPU-seconds for 1.52 us at fast, and CI took 31 to 66 minutes.
+     - minor
+     - The time goes to the transistor models, once for every Newton iteration (82% in matrix
+       load). Trapezoidal integration, reltol 2e-3 and a 5 ns step limit take 35% of the
+       iterations out of a read, and KLU cuts the factoring to a quarter. A read of the drawn core
+       at fast took 58 CPU-s against 111 with the former settings, alone on the machine, with the
+       same codes, word and cal_fail and the window within 0.01 mV. The 150 mV opposite-phase stretch
+       row left CI for make ripple-sweep, and the replica fault aims at a row at one corner
+       (model_window_typical).
+     - CPU of each bench in the datasheet, from the CI run.

@@ -187,3 +187,49 @@ Benches and simulator
   bench's time limit. The bench had passed in a clone with a lower-case path. Fix: the bench
   copies every file that a deck names under the project's root into its run folder under a
   lower-case name, as the sign-off tool does for its own decks.
+
+Drawn core
+----------
+
+These were met while drawing the ladder, the mux, the phase generator, the shift stage, the
+buffers, the rail gate and the level shifter, and signing each off extracted.
+
+- **Level shifter leaked 44 nA in power-down.** The first level shifter of sout used 1u/0.5u and
+  0.5u/0.5u NMOS, and the standby bench read 199.2 nA at fast against 157.7 nA before (limit 200).
+  Cause: long lv NMOS leak more than minimum-length ones in this kit (a lone 1u/0.5u NMOS draws
+  25 nA off at ff, 105 C, a 0.5u/1u one still 13 nA), and two of them sat off across a supply.
+  Fix: every NMOS that is off in power-down is a stack of two 1u/0.13u devices, and the PMOS that
+  are off are 0.5u long. The cell now leaks 1.4 nA from vdda and 2.3 nA from vddd at fast, and it
+  is faster (0.95 ns worst against 1.23 ns).
+- **No EXTBlock in Magic's GDS of the ladder.** Magic computes the marker of the rppd units but
+  leaves it out of ``gds write``, so the units would not be resistors. Fix: layout/shapes.tcl
+  writes the marker as a small GDS cell of its own and places it read-only over the row
+  (gds_marker).
+- **Lowest ladder step 1.05% high with wire resistance.** The vssa label sat at the far end of the
+  rail, so about 2.5 ohm of rail lay in series with the 235 ohm bottom half unit. Fix: a full-width
+  metal 1 drop from that unit to the rail, with the label on it, which brings every step within
+  0.22 to 0.31% without mismatch.
+- **Drawn mux: implant and metal area.** A substrate tie drawn 0.30 um from the NMOS gates failed
+  pSD.j, since Magic grows pSD by 0.03 um in the GDS, and the poly-contact landings in the gate
+  channels were under the metal 1 minimum area. Fix: the tie moved up by 0.1 um, and each landing
+  got its full area.
+- **Mux row judged too early.** 40 ns after a code step vref still lay 23 mV off at slow, even
+  with the schematic mux, because the ten slices' reset n2 nodes join the bus 20 ns after the step
+  and their kick is still decaying. What the slices hold is vref when sample falls, so the block's
+  row reads it there (1.22 mV at slow, limit 2 mV). The first decision of the bench is an unjudged
+  one at code 8, as in a running search, since the cold first step read 8 mV off at slow.
+- **MIM top plate open in the phase generator.** TopVia1 drawn as a 0.42 um square came out of
+  Magic with no cut, since Magic writes that via with a 0.1 um border. Fix: the via and its metal 5
+  island are drawn 0.62 um square. The same cell failed Act.c where a 2 um PMOS strip stepped down
+  to a 1 um one at a shared contact, and M1.d and M2.b at lone via landings, each mended in place.
+- **Switched rail dips at a code step.** With its 10 fF estimate gone, the rail of the code
+  buffers and the predecoder dips by 230 to 440 mV for about a nanosecond when every code line
+  switches at once (15 to 0). It is back within 0.6 mV 10 ns after the step, when sample opens,
+  which the rail gate's own row now holds (rail_recovery).
+- **A row with an undrawn cell in its bench fails.** In a configuration of kind analog the sign-off
+  tool fails every row whose bench holds a cell with ``layout = ""`` ("has no layout yet; met on
+  the schematic"), so a block's own row could pass only once its neighbours were drawn. The
+  blocks were signed off in the order that their neighbours landed.
+- **Solver settings that changed the answer.** Of the settings tried to cut the CPU of a whole
+  read, a charge tolerance of 1e-13 C moved c_rb from 10 to 11 at tt, and a trtol of 12 stopped
+  the run with a time reversal in the co-simulation's Icarus interface. Neither is used.
