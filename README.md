@@ -51,13 +51,15 @@ the sampled VREF settles within 2 mV of its tap at every code.
 
 ## Results
 
-Every figure is from the CI run of `make test` on a clean clone. The sense slice and the bias block
-are drawn in Magic and simulated from their extracted layouts, the other blocks from their
-schematic netlists with estimated wire loads. The chip model takes its parameters from block
-simulations of the same netlists at each corner, the logic bench runs the controller's RTL against
-the model, and the flow rows come from the routed controller. Both configurations end in SIGNOFF
-PASS. The datasheet (doc/datasheet.rst) has every row with its margin and worst corner, the
-conditions, the corner crossings, the ripple sweep and the model's yield run.
+Every figure is from the CI run of `make test` on a clean clone. Every analog block is drawn in
+Magic and signed off extracted in a configuration of its own, and every whole-circuit run simulates
+the extracted core: each block's extracted netlist, with the wire loads between the blocks taken
+from the floorplan of the drawn cells. The chip model takes its parameters from block simulations
+of the same netlists at each corner, the logic bench runs the controller's RTL against the model,
+and the flow rows come from the routed controller. Every configuration ends in SIGNOFF PASS. The
+datasheet (doc/datasheet.rst) has every row with its margin and worst corner, the conditions, the
+supply domains, the bias and clock ranges, the corner crossings, the ripple sweep and the model's
+yield run.
 
 | Row | Limit | Result | Bench, worst corner |
 |---|---|---|---|
