@@ -39,15 +39,19 @@ the sampled VREF settles within 2 mV of its tap at every code.
 | Port | Direction | Description |
 |---|---|---|
 | vdda, vssa | supply | Analog supply, 1.08 to 1.32 V |
-| vddd, vssd | supply | Logic supply of the controller |
-| clk | input | 50 MHz clock. It may keep running while powered down |
-| pg | input | Power-good, asynchronous, active high. Low powers everything down |
-| ibias | input | 10 uA sunk by the chip's bias generator, which stays on while pg is low. The pin sits at 0.28 to 0.61 V over the corners |
+| vddd, vssd | supply | Logic supply of the controller and of sout's level shifter, 1.08 to 1.32 V, above or below vdda |
+| clk | input | Clock at the vddd level, 4 to 50 MHz. It may keep running while powered down |
+| pg | input | Power-good at the vddd level, asynchronous, active high. Low powers everything down |
+| ibias | input | 10 uA (8.5 to 11.5 uA) sunk by the chip's bias generator, which stays on while pg is low. The pin sits at 0.28 to 0.61 V over the corners |
 | fuse0 to fuse7 | analog | Top of each data fuse. The fuse array returns to vssa |
-| sout | output | Serial word: d0 first, then d1 to d7, ri (expected 0) and rb (expected 1). Low outside the word |
+| sout | output | Serial word on vddd, through a level shifter: d0 first, then d1 to d7, ri (expected 0) and rb (expected 1). Low outside the word |
 | sen | output | High for exactly ten rising edges of clk, on each of which the trim bank samples sout |
 | valid | output | Rises after the tenth bit and stays high until pg falls |
 | cal_fail | output | Fewer than two codes between the replicas, rb above the overrange tap, or the replicas read back wrong |
+
+Every output is on vddd. clk, pg, the controller's outputs into the analog buffers and the replicas'
+answers into the controller cross between the supplies unshifted, which holds for any two supplies
+in the range (rows read_vddd_low and read_vddd_high).
 
 ## Results
 
@@ -97,15 +101,17 @@ Two commands do all the set-up and work, from a clone with the kit in `$PDK_ROOT
   on transistors at typical. It prints the word as the trim bank receives it (d0 first, as bits),
   the calibration codes, the sense window and the time from power-good to valid.
 - `make test` builds everything, runs the controller's testbench in Icarus on the RTL and on the
-  synthesised netlist, and then
-  `signoff run` on signoff/lomtrim.toml (the whole reader, kind models) and on
-  signoff/sense_slice.toml (the drawn slice and bias block, kind analog, with DRC, LVS and the
-  extracted netlist), and prints `signoff/pending`. CI runs `.ci/run`, which installs what the build
+  synthesised netlist, and then `signoff run` on signoff/lomtrim.toml (the whole reader on the
+  extracted core, kind models) and on the configuration of each drawn block (sense_slice, bias,
+  ladder, vref_mux, phase_gen, shift_stage, ctrl_buf, rail_gate, level_shift, kind analog, each with
+  DRC, LVS, the extracted netlist and the block's own row), and prints `signoff/pending`. CI runs `.ci/run`, which installs what the build
   uses and calls `make test`.
 
 Outside CI, `make crossings` runs each block's shortest bench and one whole read at the crossings
 of the specification's ranges, `make ripple-sweep` runs twelve ripple phases at the fast corner,
-`make yield` reads 10,000 parts a corner on the chip model, and `make plots` runs the model bench,
+`make yield` reads 10,000 parts a corner on the chip model, `make floorplan` places the drawn cells
+as the core is floorplanned and writes the wire loads between them (spice/lomtrim_wires.spice), and
+`make plots` runs the model bench,
 the offset bench and one read with its waveforms and draws the datasheet's plots in doc/plots with
 gnuplot (Debian package gnuplot-nox). Their results are in the datasheet. After `make test`,
 `make electrical-table` writes the datasheet's table of every row from the run's spec tables. `make flow`
@@ -116,9 +122,9 @@ build/flow.
 
 | Folder | Contents |
 |---|---|
-| xschem | Leaf cells: bias, sense_slice, ladder, vref_mux, phase_gen, shift_stage, ctrl_buf, rail_gate |
-| layout | Magic Tcl scripts of the drawn cells (sense_slice, bias) and the layout picture's script |
-| spice | Levels above the leaf cells, and the controller's co-simulation wrapper with its bridges |
+| xschem | Leaf cells: bias, sense_slice, ladder, vref_mux, phase_gen, shift_stage, ctrl_buf, rail_gate, level_shift |
+| layout | Magic Tcl scripts of every drawn cell on their shared shapes, the floorplan of the core and the layout pictures' script |
+| spice | Levels above the leaf cells, the core's wire loads from the floorplan, and the controller's co-simulation wrapper with its bridges |
 | rtl | Controller, its d_cosim wrapper, the reset test and the testbench |
 | flow | The controller's OpenROAD flow: configuration, SDC, run script and its timing and check sessions |
 | logic | Synthesis of the controller onto the kit's standard cells, and the script that writes the gate netlist as SPICE |
