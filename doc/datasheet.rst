@@ -223,9 +223,8 @@ factor of 3.8 in hold time. The row lowest_clock of the shift stage's configurat
 at 4 MHz at every corner. The sampled latch nodes float for half a cycle between sample and fire,
 which a slower clock lengthens too, so one whole read ran at 4 MHz at fast outside CI: the word and
 cal_fail came out right with c_rb 5, code 2 and a window of 90.1 mV, and valid rose 17.84 us after
-power-good (``signoff sim`` of a copy of the read deck with tclk 250 ns, extracted core,
-2026-12-23). That run used Gear integration, because with the whole-circuit benches' trapezoidal
-integration ngspice stopped with a time step too small at 4.75 us.
+power-good (``signoff sim`` of a copy of the read deck with tclk 250 ns and tstop 19 us, extracted core,
+2026-12-23).
 
 ``make read`` runs one read on transistors at tt and prints the word as the trim bank receives
 it, with the calibration codes and the time to valid.
@@ -1100,8 +1099,8 @@ the named row must then fail. Every one did in the CI run.
 Simulation set-up
 -----------------
 
-Block benches use Gear integration with reltol 1e-3, and the whole-circuit benches trapezoidal
-integration with reltol 2e-3, a 5 ns step limit and the KLU solver (benches/harness.inc). Every run
+All runs use Gear integration. Block benches use reltol 1e-3, and the whole-circuit benches reltol
+2e-3, a 5 ns step limit and the KLU solver (benches/harness.inc). Every run
 has a 1 Tohm shunt on every node (ngspice's rshunt), without which the operating point at the slow
 corner did not converge in some runs. The shunt draws
 about 1 pA for each node at the supply, which adds 0.3 nA to the standby current at every corner
@@ -1115,40 +1114,55 @@ A whole-circuit run spends most of its time evaluating the PSP models, once for 
 iteration (82% in matrix load in a profile of a read at tt), and the factoring takes most of the
 rest. The co-simulated controller, the saved vectors and the measurement code take under 1%.
 Because the bridges are XSPICE devices, ngspice cuts trtol from 7 to 1 for the whole circuit, and
-the benches set it back to 7. For the drawn core the whole-circuit benches then moved from Gear
-integration with reltol 1e-3 and the 0.5 ns print step as step limit to trapezoidal integration
-with reltol 2e-3 and a 5 ns limit, which takes 35% of the iterations out of a read, and to KLU,
-which takes three quarters of the factoring. A read at fast on the extracted core, two runs alone
-on the machine with one thread each (``signoff sim`` of the read deck with each setting,
-2026-12-23):
+the benches set it back to 7. For the drawn core the whole-circuit benches moved from reltol 1e-3
+with the 0.5 ns print step as step limit and the Sparse solver to reltol 2e-3, a 5 ns step limit
+and KLU, which cut the time points by 40 to 45% and the factoring by three quarters. Reads on the
+extracted core, four runs alone on the machine with one thread each (``signoff sim`` of the read
+deck with each setting, 2026-12-23):
 
 .. list-table::
    :header-rows: 1
 
-   * - Setting
+   * - Setting, corner
      - Newton iterations
      - Time points
      - Matrix load (s)
      - Factoring (s)
      - CPU seconds
-   * - Gear, 1e-3, 0.5 ns, Sparse
+   * - 1e-3, 0.5 ns, Sparse, fast
      - 22750
      - 6045
-     - 86.6
-     - 15.8
-     - 110.6
-   * - trapezoidal, 2e-3, 5 ns, KLU
-     - 14809
-     - 3320
-     - 49.5
-     - 3.7
+     - 83.3
+     - 15.2
+     - 106.6
+   * - 2e-3, 5 ns, KLU, fast
+     - 17380
+     - 3680
+     - 62.7
+     - 4.7
+     - 72.8
+   * - 1e-3, 0.5 ns, Sparse, slow
+     - 23782
+     - 5757
+     - 90.3
+     - 19.0
+     - 118.5
+   * - 2e-3, 5 ns, KLU, slow
+     - 33092
+     - 3188
      - 58.1
+     - 4.5
+     - 68.1
 
-Both gave c_rb 5, code 2, the same word and cal_fail, and windows of 89.994 and 90.001 mV. Two
-settings that went further were refused: a charge tolerance of 1e-13 C moved c_rb at tt, and trtol
-12 stopped the co-simulation with a time reversal. The 150 mV opposite-phase ripple row, a stretch
-row of the project's, left CI for ``make ripple-sweep``, and the replica fault aims at a row of the
-model bench at tt alone (model_window_typical), so it reruns one corner where it ran three.
+Both settings gave the same codes, word and cal_fail at both corners, and windows within 0.01 mV
+(89.994 and 89.998 mV at fast). The read costs a third (fast) to 42% (slow) less, short of the
+half that the review of the finished reader asked for. Three settings that went further were
+refused. Trapezoidal integration cut a read at fast to 58 CPU-s, but in the first CI run of the
+drawn core it stopped eleven whole-circuit runs with a time step too small (at slow during the
+shift, and at tt in the ripple and ibias runs). A charge tolerance of 1e-13 C moved c_rb at tt, and
+trtol 12 stopped the co-simulation with a time reversal. The 150 mV opposite-phase ripple row, a
+stretch row of the project's, left CI for ``make ripple-sweep``, and the replica fault aims at a row
+of the model bench at tt alone (model_window_typical), so it reruns one corner where it ran three.
 
 CI_TIMES
 

@@ -453,10 +453,11 @@ remaining block, so the rows that cover them run on the extracted core.
      - A whole read cost 166 CPU-seconds for 1.52 us at fast, and CI took 31 to 66 minutes.
      - minor
      - The time goes to the transistor models, once for every Newton iteration (82% in matrix
-       load). Trapezoidal integration, reltol 2e-3 and a 5 ns step limit take 35% of the
-       iterations out of a read, and KLU cuts the factoring to a quarter. A read of the drawn core
-       at fast took 58 CPU-s against 111 with the former settings, alone on the machine, with the
-       same codes, word and cal_fail and the window within 0.01 mV. The 150 mV opposite-phase stretch
-       row left CI for make ripple-sweep, and the replica fault aims at a row at one corner
-       (model_window_typical).
+       load). reltol 2e-3, a 5 ns step limit and KLU cut the time points by 40 to 45% and the
+       factoring by three quarters: a read of the drawn core took 73 CPU-s at fast and 68 at slow
+       against 107 and 118 with the former settings, alone on the machine, with the same codes,
+       word and cal_fail. That is a third to 42% less, short of half. Trapezoidal integration
+       went further but voided eleven runs in CI with a time step too small, so it was dropped.
+       The 150 mV opposite-phase stretch row left CI for make ripple-sweep, and the replica fault
+       aims at a row at one corner (model_window_typical).
      - CPU of each bench in the datasheet, from the CI run.

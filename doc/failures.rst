@@ -230,6 +230,10 @@ buffers, the rail gate and the level shifter, and signing each off extracted.
   tool fails every row whose bench holds a cell with ``layout = ""`` ("has no layout yet; met on
   the schematic"), so a block's own row could pass only once its neighbours were drawn. The
   blocks were signed off in the order that their neighbours landed.
-- **Solver settings that changed the answer.** Of the settings tried to cut the CPU of a whole
-  read, a charge tolerance of 1e-13 C moved c_rb from 10 to 11 at tt, and a trtol of 12 stopped
-  the run with a time reversal in the co-simulation's Icarus interface. Neither is used.
+- **Solver settings that changed the answer or stopped runs.** Of the settings tried to cut the CPU
+  of a whole read, a charge tolerance of 1e-13 C moved c_rb from 10 to 11 at tt, and a trtol of 12
+  stopped the run with a time reversal in the co-simulation's Icarus interface. Trapezoidal
+  integration passed every read of the half-drawn core, but with the drawn shift stages the first
+  CI run on a clean clone lost eleven whole-circuit runs to a time step too small (read at slow
+  during the shift, ripple at tt and slow, window at tt with ibias 11.5 uA). None is used, and
+  Gear stays for every run.
