@@ -58,24 +58,6 @@ proc track {y x1 x2} {
     wire m2 $x1 $y $x2 $y 0.2
 }
 
-# Metal 1 up to metal 5, with landings large enough for the minimum area
-proc via3 {x y} {
-    rect m3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
-    rect m4 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
-    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc via4 {x y} {
-    rect m4 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
-    rect m5 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
-    rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc via_tower {x y} {
-    via_stack $x $y
-    via3 $x $y
-    via4 $x $y
-}
 
 # MIM capacitor, 2u x 2u, bottom plate on the shared metal 5 sheet. The top plate leaves on
 # TopMetal1 to a metal 5 island clear of the sheet, and comes down there to metal 3.

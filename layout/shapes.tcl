@@ -61,23 +61,31 @@ proc landing {x y {along y}} {
 }
 
 # VIAS
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.105}] [expr {$y - 0.15}] [expr {$x + 0.105}] [expr {$y + 0.15}]
-    rect m2 [expr {$x - 0.105}] [expr {$y - 0.15}] [expr {$x + 0.105}] [expr {$y + 0.15}]
-    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+# A 0.2 um cut between two metals, each with a pad of half width wx and half height wy
+proc via_cut {lower cut upper x y wx wy} {
+    rect $lower [expr {$x - $wx}] [expr {$y - $wy}] [expr {$x + $wx}] [expr {$y + $wy}]
+    rect $upper [expr {$x - $wx}] [expr {$y - $wy}] [expr {$x + $wx}] [expr {$y + $wy}]
+    rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.105}] [expr {$y - 0.15}] [expr {$x + 0.105}] [expr {$y + 0.15}]
-    rect m3 [expr {$x - 0.105}] [expr {$y - 0.15}] [expr {$x + 0.105}] [expr {$y + 0.15}]
-    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
+proc via1 {x y} { via_cut m1 via1 m2 $x $y 0.105 0.15 }
+proc via2 {x y} { via_cut m2 via2 m3 $x $y 0.105 0.15 }
 
 # Metal 1 to metal 3, with a metal 2 landing large enough for its minimum area
 proc via_stack {x y} {
     via1 $x $y
     rect m2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
     via2 $x $y
+}
+
+# Metal 3 to metal 5, and metal 1 up to metal 5, with landings large enough for the minimum area
+proc via3 {x y} { via_cut m3 via3 m4 $x $y 0.15 0.25 }
+proc via4 {x y} { via_cut m4 via4 m5 $x $y 0.15 0.25 }
+
+proc via_tower {x y} {
+    via_stack $x $y
+    via3 $x $y
+    via4 $x $y
 }
 
 # LABELS

@@ -27,6 +27,18 @@ proc hi_b_level {j} { expr {7.95 + 0.5 * $j} }   ;# j = 4 is over_b
 array set code_level {code0 14.7 code0_b 15.2 code1 15.7 code1_b 16.2
                       code2 5.1 code2_b 5.6 code3 6.1 code3_b 6.6 over 7.1}
 
+# Input gates of a predecoder gate, each contacted at its code line's level
+proc code_gates {x offsets inputs y1 y2} {
+    foreach offset $offsets signal $inputs {
+        set gate [expr {$x + $offset}]
+        rect poly [expr {$gate - 0.065}] $y1 [expr {$gate + 0.065}] $y2
+        poly_contact $gate $::code_level($signal)
+        landing $gate $::code_level($signal)
+        via1 $gate $::code_level($signal)
+        set ::code_end($signal) $gate
+    }
+}
+
 # PREDECODER, HIGH BITS
 # NOR3 of code2, code3 and over, and its inverter, in a row with NMOS below and PMOS above.
 # Inputs are contacted in the channel between the rows, and the output of the NMOS pair joins
@@ -43,14 +55,7 @@ proc nor3_gate {x inputs hi_track hi_b_track} {
     foreach column {0 2.4} { strip pdc [expr {$x + $column}] 7.47 10.33 }
     foreach column {3.2 4.0} { strip pdc [expr {$x + $column}] 7.47 8.33 }
 
-    foreach offset {0.4 1.2 2.0} signal $inputs {
-        set gate [expr {$x + $offset}]
-        rect poly [expr {$gate - 0.065}] 3.62 [expr {$gate + 0.065}] 10.58
-        poly_contact $gate $::code_level($signal)
-        landing $gate $::code_level($signal)
-        via1 $gate $::code_level($signal)
-        set ::code_end($signal) $gate
-    }
+    code_gates $x {0.4 1.2 2.0} $inputs 3.62 10.58
     set gate [expr {$x + 3.6}]
     rect poly [expr {$gate - 0.065}] 3.62 [expr {$gate + 0.065}] 8.58
     poly_contact $gate 4.6
@@ -83,14 +88,7 @@ proc nor2_gate {x inputs lo_track lo_b_track} {
     foreach column {0 1.6} { strip pdc [expr {$x + $column}] 12.47 14.33 }
     foreach column {2.4 3.2} { strip pdc [expr {$x + $column}] 13.47 14.33 }
 
-    foreach offset {0.4 1.2} signal $inputs {
-        set gate [expr {$x + $offset}]
-        rect poly [expr {$gate - 0.065}] 12.22 [expr {$gate + 0.065}] 17.68
-        poly_contact $gate $::code_level($signal)
-        landing $gate $::code_level($signal)
-        via1 $gate $::code_level($signal)
-        set ::code_end($signal) $gate
-    }
+    code_gates $x {0.4 1.2} $inputs 12.22 17.68
     set gate [expr {$x + 2.8}]
     rect poly [expr {$gate - 0.065}] 13.22 [expr {$gate + 0.065}] 17.68
     poly_contact $gate 16.7
