@@ -118,7 +118,7 @@ clk whose first rising edge comes 14.7 ns after pg, as in the benches:
 .. figure:: plots/power_up_read.png
 
    One power-up read of the test pattern at tt, from ``make plots`` (``signoff sim
-   doc/plots/plots.toml read_waves --corner tt``, 2026-12-23, extracted slice and bias). The
+   doc/plots/plots.toml read_waves --corner tt``, 2026-12-23, before the core was drawn, extracted slice and bias). The
    upper panel holds the controller's outputs, the lower one vref, the blown replica and three
    data fuse nodes. vref walks through the ri search (codes 8, 4, 2, 1), the rb search, the
    overrange point and the read code 5.
@@ -259,12 +259,12 @@ seeds.
      - 105 C
      - bcs
 
-The table holds every row of both configurations with its worst value over the corners and
+The table holds every row of every configuration with its worst value over the corners and
 conditions that it runs. "met on the schematic" is the sign-off tool's wording for a run in which
 some blocks are schematic, and the Source column says which. Margins are in the row's unit, and
 stretch rows gate nothing. doc/electrical_table.tcl (``make electrical-table``) generated the
 table from the spec tables that ``signoff run`` left in the CI run on a clean clone of 2026-12-23,
-which ended in SIGNOFF PASS for both configurations.
+which ended in SIGNOFF PASS for every configuration.
 
 .. include:: electrical_table.rst
 
@@ -642,7 +642,8 @@ distribution with the bench's mean and sigma at the blown replica's level, and 8
 100 MHz ripple on vdda and vssa in antiphase at a random phase, with the polarity changing from
 one part to the next. The seed is fixed (1). The window is the smallest distance of a data fuse
 node from the held vref, and the margin the same less the fuse's own latch offset. From ``make
-yield`` on 2026-12-23 (parameters from the extracted slice and bias and the schematic blocks):
+yield`` on 2026-12-23, before the core was drawn (parameters from the extracted slice and bias and
+the schematic blocks):
 
 .. list-table::
    :header-rows: 1
