@@ -45,12 +45,12 @@ ccal cal_fail 0 10f
 
 * SOLVER
 * A whole-circuit run spends its time in the transistor models, once for every Newton iteration.
-* A relative tolerance of 2e-3, a 5 ns step limit and KLU took a read from 107 to 73 CPU-s at fast
-* and from 118 to 68 at slow, with the same codes, word and cal_fail and the window within 0.01 mV.
-* Trapezoidal integration would save a little more, but it stopped eleven whole-circuit runs of the
-* drawn core with a time step too small, so Gear stays.
+* A 5 ns step limit and KLU took a read from 149 to 105 CPU-s at fast and from 165 to 121 at slow,
+* with the same codes, word and cal_fail and the window within 0.01 mV. Trapezoidal integration and
+* a relative tolerance of 2e-3 would save more, but each stopped whole-circuit runs of the drawn
+* core with a time step too small.
 .param tmax=5n
-.option klu method=gear reltol=2e-3
+.option klu
 .tran {tstep} {tstop} 0 {tmax}
 .csparam tclk={tclk} tedge={tedge} vhalf={vdd/2} vdhalf={vddd/2} tstop={tstop} decode_word={decode_word}
 .csparam e0={e0} e1={e1} e2={e2} e3={e3} e4={e4} e5={e5} e6={e6} e7={e7}

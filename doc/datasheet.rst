@@ -1100,8 +1100,8 @@ the named row must then fail. Every one did in the CI run.
 Simulation set-up
 -----------------
 
-All runs use Gear integration. Block benches use reltol 1e-3, and the whole-circuit benches reltol
-2e-3, a 5 ns step limit and the KLU solver (benches/harness.inc). Every run
+All runs use Gear integration with reltol 1e-3, and the whole-circuit benches a 5 ns step limit
+and the KLU solver (benches/harness.inc). Every run
 has a 1 Tohm shunt on every node (ngspice's rshunt), without which the operating point at the slow
 corner did not converge in some runs. The shunt draws
 about 1 pA for each node at the supply, which adds 0.3 nA to the standby current at every corner
@@ -1115,11 +1115,11 @@ A whole-circuit run spends most of its time evaluating the PSP models, once for 
 iteration (82% in matrix load in a profile of a read at tt), and the factoring takes most of the
 rest. The co-simulated controller, the saved vectors and the measurement code take under 1%.
 Because the bridges are XSPICE devices, ngspice cuts trtol from 7 to 1 for the whole circuit, and
-the benches set it back to 7. For the drawn core the whole-circuit benches moved from reltol 1e-3
-with the 0.5 ns print step as step limit and the Sparse solver to reltol 2e-3, a 5 ns step limit
-and KLU, which cut the time points by 40 to 45% and the factoring by three quarters. Reads on the
-extracted core, four runs alone on the machine with one thread each (``signoff sim`` of the read
-deck with each setting, 2026-12-23):
+the benches set it back to 7. For the drawn core the whole-circuit benches moved from the 0.5 ns
+print step as step limit and the Sparse solver to a 5 ns step limit and KLU, which cut the time
+points by a quarter and the factoring by 70%. Reads on the extracted core, four runs at once on the
+otherwise idle machine with one thread each (``signoff sim`` of the read deck with each setting,
+2026-12-23):
 
 .. list-table::
    :header-rows: 1
@@ -1130,40 +1130,43 @@ deck with each setting, 2026-12-23):
      - Matrix load (s)
      - Factoring (s)
      - CPU seconds
-   * - 1e-3, 0.5 ns, Sparse, fast
+   * - 0.5 ns, Sparse, fast
      - 22750
      - 6045
-     - 83.3
-     - 15.2
-     - 106.6
-   * - 2e-3, 5 ns, KLU, fast
-     - 17380
-     - 3680
-     - 62.7
-     - 4.7
-     - 72.8
-   * - 1e-3, 0.5 ns, Sparse, slow
+     - 115.7
+     - 21.4
+     - 149.0
+   * - 5 ns, KLU, fast
+     - 19077
+     - 4339
+     - 90.4
+     - 6.3
+     - 105.4
+   * - 0.5 ns, Sparse, slow
      - 23782
      - 5757
-     - 90.3
-     - 19.0
-     - 118.5
-   * - 2e-3, 5 ns, KLU, slow
-     - 33092
-     - 3188
-     - 58.1
-     - 4.5
-     - 68.1
+     - 127.3
+     - 25.6
+     - 165.0
+   * - 5 ns, KLU, slow
+     - 22011
+     - 4294
+     - 104.8
+     - 7.2
+     - 121.1
 
 Both settings gave the same codes, word and cal_fail at both corners, and windows within 0.01 mV
-(89.994 and 89.998 mV at fast). The read costs a third (fast) to 42% (slow) less, short of the
-half that the review of the finished reader asked for. Three settings that went further were
-refused. Trapezoidal integration cut a read at fast to 58 CPU-s, but in the first CI run of the
-drawn core it stopped eleven whole-circuit runs with a time step too small (at slow during the
-shift, and at tt in the ripple and ibias runs). A charge tolerance of 1e-13 C moved c_rb at tt, and
-trtol 12 stopped the co-simulation with a time reversal. The 150 mV opposite-phase ripple row, a
-stretch row of the project's, left CI for ``make ripple-sweep``, and the replica fault aims at a row
-of the model bench at tt alone (model_window_typical), so it reruns one corner where it ran three.
+(89.994 and 89.995 mV at fast, 165.29 and 165.30 mV at slow). The read costs 27 to 29% less, short
+of the half that the review of the finished reader asked for. The same runs took about a third less
+time on the machine an hour earlier, so only figures of one session compare. Three settings that
+went further were refused. Trapezoidal integration and a relative tolerance of 2e-3 each cut a read
+by a further third to two fifths, but in CI runs on a clean clone each stopped whole-circuit runs of
+the drawn core with a time step too small (eleven runs with trapezoidal integration, five with
+2e-3, most of them at slow during the shift and in the ripple runs). A charge tolerance of
+1e-13 C moved c_rb at tt, and trtol 12 stopped the co-simulation with a time reversal. The 150 mV
+opposite-phase ripple row, a stretch row of the project's, left CI for ``make ripple-sweep``, and
+the replica fault aims at a row of the model bench at tt alone (model_window_typical), so it
+reruns one corner where it ran three.
 
 CI_TIMES
 

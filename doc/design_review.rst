@@ -453,11 +453,12 @@ remaining block, so the rows that cover them run on the extracted core.
      - A whole read cost 166 CPU-seconds for 1.52 us at fast, and CI took 31 to 66 minutes.
      - minor
      - The time goes to the transistor models, once for every Newton iteration (82% in matrix
-       load). reltol 2e-3, a 5 ns step limit and KLU cut the time points by 40 to 45% and the
-       factoring by three quarters: a read of the drawn core took 73 CPU-s at fast and 68 at slow
-       against 107 and 118 with the former settings, alone on the machine, with the same codes,
-       word and cal_fail. That is a third to 42% less, short of half. Trapezoidal integration
-       went further but voided eleven runs in CI with a time step too small, so it was dropped.
+       load). A 5 ns step limit and KLU cut the time points by a quarter and the factoring by 70%:
+       a read of the drawn core took 105 CPU-s at fast and 121 at slow against 149 and 165 with
+       the former settings, in paired runs on the idle machine, with the same codes, word and
+       cal_fail. That is 27 to 29% less, short of half. Trapezoidal integration and reltol 2e-3
+       went further, but each voided whole-circuit runs in CI with a time step too small, so both
+       were dropped. The halving stays open.
        The 150 mV opposite-phase stretch row left CI for make ripple-sweep, and the replica fault
        aims at a row at one corner (model_window_typical).
      - CPU of each bench in the datasheet, from the CI run.

@@ -235,5 +235,7 @@ buffers, the rail gate and the level shifter, and signing each off extracted.
   stopped the run with a time reversal in the co-simulation's Icarus interface. Trapezoidal
   integration passed every read of the half-drawn core, but with the drawn shift stages the first
   CI run on a clean clone lost eleven whole-circuit runs to a time step too small (read at slow
-  during the shift, ripple at tt and slow, window at tt with ibias 11.5 uA). None is used, and
-  Gear stays for every run.
+  during the shift, ripple at tt and slow, window at tt with ibias 11.5 uA). Gear with reltol
+  2e-3 then lost five (read, standby and calfail at slow, ripple at tt and slow), where 1e-3 had
+  passed the same reads. None of these is used: every run keeps Gear and reltol 1e-3, and the
+  whole-circuit runs only take a 5 ns step limit and KLU.
