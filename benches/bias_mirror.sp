@@ -52,6 +52,8 @@ xfuse7 fuse7 0 0 rhigh w=1u l=13.42u
 xfuse8 fuse8 0 0 rsil w=1u l=27.83u
 
 .control
+* One thread a run: ngspice by default runs two, for 1.6 times the CPU and a fifth less wall time.
+set num_threads=1
 save v(pbias) i(vmeas0) i(vmeas9) i(vref_sup)
 tran 0.5n 300n
 

@@ -8,6 +8,8 @@ Lomtrim calibration with a broken replica
 .csparam replica_case={replica_case}
 
 .control
+* One thread a run: ngspice by default runs two, for 1.6 times the CPU and a fifth less wall time.
+set num_threads=1
 save v(cal_fail) v(valid)
 if replica_case eq 1
   alter n.xdut.xcore.xfuse_rb.nr1 l=1

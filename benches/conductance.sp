@@ -28,6 +28,8 @@ vin tap 0 0
 vprobe tap vref 1m
 
 .control
+* One thread a run: ngspice by default runs two, for 1.6 times the CPU and a fifth less wall time.
+set num_threads=1
 save tap vref vdda xmux.group1 vprobe#branch
 dc vin 0 0.9 0.01
 

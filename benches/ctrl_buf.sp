@@ -29,6 +29,8 @@ xfuse_low fuse_low 0 0 rsil w=1u l=27.83u
 xfuse_high fuse_high 0 0 rhigh w=1u l=13.42u
 
 .control
+* One thread a run: ngspice by default runs two, for 1.6 times the CPU and a fifth less wall time.
+set num_threads=1
 save v(in) v(sample) v(sample_b)
 tran 0.02n 100n
 

@@ -45,11 +45,11 @@ ccal cal_fail 0 10f
 
 * SOLVER
 * A whole-circuit run spends its time in the transistor models, once for every Newton iteration.
-* A 5 ns step limit and KLU took a read from 149 to 105 CPU-s at fast and from 165 to 121 at slow,
-* with the same codes, word and cal_fail and the window within 0.01 mV. Trapezoidal integration and
-* a relative tolerance of 2e-3 would save more, but each stopped whole-circuit runs of the drawn
-* core with a time step too small.
-.param tmax=5n
+* Each deck sets one thread, and KLU factors the matrix: a read at fast on the extracted core took
+* 107 CPU-s where the Sparse solver with ngspice's default two threads took 168. The step limit
+* stays at 0.5 ns: at 1, 2 and 5 ns with KLU, and at 5 ns with Sparse, the 150 mV ripple run at
+* slow, 60 degrees, stops with a time step too small on a clock edge of the shift.
+.param tmax=0.5n
 .option klu
 .tran {tstep} {tstop} 0 {tmax}
 .csparam tclk={tclk} tedge={tedge} vhalf={vdd/2} vdhalf={vddd/2} tstop={tstop} decode_word={decode_word}

@@ -2,6 +2,8 @@ Reference path: ladder taps, vref settling and ladder current
 .include reference.inc
 
 .control
+* One thread a run: ngspice by default runs two, for 1.6 times the CPU and a fifth less wall time.
+set num_threads=1
 * DC TAPS
 * The mux carries no DC current, so these are the levels that vref settles to.
 op

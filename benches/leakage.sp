@@ -33,6 +33,8 @@ xp200 dp200 sp sp sp sg13_lv_pmos w=1u l=2u ng=1
 vp200 dp200 0 0
 
 .control
+* One thread a run: ngspice by default runs two, for 1.6 times the CPU and a fifth less wall time.
+set num_threads=1
 op
 let ioff_n013_na = i(vn013)*1e9
 let ioff_n018_na = i(vn018)*1e9

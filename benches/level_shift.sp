@@ -17,6 +17,8 @@ xshift vdda 0 vddd 0 in out level_shift
 cout out 0 20f
 
 .control
+* One thread a run: ngspice by default runs two, for 1.6 times the CPU and a fifth less wall time.
+set num_threads=1
 save v(in) v(out)
 tran 0.02n 100n
 

@@ -20,6 +20,8 @@ xlogic logic_vdd 0 logic_clk logic_pg logic_q_ri logic_q_rb logic_bias_en logic_
 .endif
 
 .control
+* One thread a run: ngspice by default runs two, for 1.6 times the CPU and a fifth less wall time.
+set num_threads=1
 alterparam reader=0
 alterparam logic_netlist=1
 reset

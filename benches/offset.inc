@@ -1,6 +1,8 @@
 * Trip point of the comparator at q by bisection on vfuse, against vref (level 0) or the blown
 * replica's node rb (level 1). q = 1 means the fuse side is above the trip point.
 .control
+* One thread a run: ngspice by default runs two, for 1.6 times the CPU and a fifth less wall time.
+set num_threads=1
 save q
 * Vectors made before the first analysis live in the constant plot and keep their values across runs.
 let center = vref_level

@@ -52,6 +52,8 @@ xs9 vdda 0 0 d9 load load_b clr phi1 phi1_b phi2 phi2_b s9 shift_stage
 .tran 0.05n 330n
 
 .control
+* One thread a run: ngspice by default runs two, for 1.6 times the CPU and a fifth less wall time.
+set num_threads=1
 save v(phi1) v(phi1_b) v(phi2) v(phi2_b)
 run
 

@@ -39,6 +39,8 @@ xmux vdda 0 vdda_sw t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 tov
 cbus vref 0 100f
 
 .control
+* One thread a run: ngspice by default runs two, for 1.6 times the CPU and a fifth less wall time.
+set num_threads=1
 save v(vdda_sw) v(be_i) v(code3)
 tran 0.1n 520n
 

@@ -65,6 +65,8 @@ cpin sout 0 20f
 .tran {tclk/100} {14*tclk}
 
 .control
+* One thread a run: ngspice by default runs two, for 1.6 times the CPU and a fifth less wall time.
+set num_threads=1
 save v(sout) v(phi1) v(phi2)
 run
 

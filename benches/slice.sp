@@ -69,6 +69,8 @@ xslice vdda_slice 0 pbias fuse vref settle_b sample sample_b rst fire fire_b q s
 xloadp q_b q vdda vdda sg13_lv_pmos w=2u l=0.5u ng=1
 xloadn q_b q 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 .control
+* One thread a run: ngspice by default runs two, for 1.6 times the CPU and a fifth less wall time.
+set num_threads=1
 save fuse vref q
 compose kinds values 0 0 0 1 1 1
 compose lengths values 9.805u 13.52u 20.95u 4.535u 6.08u 9.165u

@@ -33,6 +33,8 @@ ccharge charge 0 1n
 .csparam t_valid_check={t_valid_check} t_before={t_before} t_after={t_after} t_stopped={t_stopped} t_window={t_window}
 
 .control
+* One thread a run: ngspice by default runs two, for 1.6 times the CPU and a fifth less wall time.
+set num_threads=1
 save v(charge) v(valid)
 * As in the reads, trtol goes back to the analog default that the bridges cut to 1. The three
 * windows read within 0.02 nA of the runs at 1 in two thirds of the time.

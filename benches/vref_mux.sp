@@ -83,6 +83,8 @@ rfuse8 fuse8 0 150
 rfuse9 fuse9 0 150
 
 .control
+* One thread a run: ngspice by default runs two, for 1.6 times the CPU and a fifth less wall time.
+set num_threads=1
 * SETTLED TAPS
 * The mux carries no DC current, so these are the levels that vref settles to.
 op

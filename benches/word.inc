@@ -1,5 +1,7 @@
 * Calibration codes, sense window and the serial word of one power-up read.
 .control
+* One thread a run: ngspice by default runs two, for 1.6 times the CPU and a fifth less wall time.
+set num_threads=1
 save v(pg) v(sen) v(sout) v(valid) v(cal_fail) i(vsup_a)
 save v(xdut.sample) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.q_ri) v(xdut.q_rb)
 save v(xdut.xcore.vref) v(fuse0) v(fuse1) v(fuse2) v(fuse3) v(fuse4) v(fuse5) v(fuse6) v(fuse7) v(vssa)

@@ -261,7 +261,9 @@ seeds.
 
 The table holds every row of every configuration with its worst value over the corners and
 conditions that it runs. "met on the schematic" is the sign-off tool's wording for a run in which
-some blocks are schematic, and the Source column says which. Margins are in the row's unit, and
+some cells have no layout. On the whole reader it stands only beside the standby rows, whose deck
+also holds the synthesised controller's standard-cell netlists for logic_leakage; their analog
+current is the extracted core's, as the Source column says. Margins are in the row's unit, and
 stretch rows gate nothing. doc/electrical_table.tcl (``make electrical-table``) generated the
 table from the spec tables that ``signoff run`` left in the CI run on a clean clone of 2026-12-23,
 which ended in SIGNOFF PASS for every configuration.

@@ -2,6 +2,8 @@ Sampled vref of every code with ten slices on the bus, for the chip model
 .include ../reference.inc
 
 .control
+* One thread a run: ngspice by default runs two, for 1.6 times the CPU and a fifth less wall time.
+set num_threads=1
 * SETTLED TAPS
 op
 let taps = vector(17)

@@ -39,6 +39,8 @@ vrelease_fuse node_release release_fuse 0
 xfuse_release release_fuse 0 0 rhigh w=1u l=13.42u
 
 .control
+* One thread a run: ngspice by default runs two, for 1.6 times the CPU and a fifth less wall time.
+set num_threads=1
 * CURRENT AGAINST NODE
 let step = 0.02
 let stop = vdd + step/2

@@ -16,6 +16,8 @@ rq q 0 1meg
 .include ../../benches/offset.inc
 
 .control
+* One thread a run: ngspice by default runs two, for 1.6 times the CPU and a fifth less wall time.
+set num_threads=1
 let offset_error_mv = offset_mv - 5
 print offset_error_mv
 .endc

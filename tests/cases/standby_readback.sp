@@ -12,6 +12,8 @@ xload load_top vssa vssa rhigh w=0.5u l=2300u
 .save i(vload)
 
 .control
+* One thread a run: ngspice by default runs two, for 1.6 times the CPU and a fifth less wall time.
+set num_threads=1
 * READBACK ERROR
 * The load current is static, so its plain average over each window is exact.
 let errors = vector(3)
