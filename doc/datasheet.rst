@@ -285,7 +285,8 @@ Calibration and the chip model
    Sampled vref of every code with ten extracted slices on the bus, and the blown replica's node
    (dashed), from the same runs. At slow the replica lies above tap 15.
 
-Calibration at the corners (bench read, and the model bench beside it):
+Calibration at the corners (bench read on the extracted core, and the model bench beside it, in
+the CI run on a clean clone of 2026-12-23):
 
 .. list-table::
    :header-rows: 1
@@ -302,32 +303,32 @@ Calibration at the corners (bench read, and the model bench beside it):
      - 0
      - 10
      - 5
-     - 93.9
-     - 56.7
-     - 272.0
-     - 10, 5, 93.98
+     - 94.3
+     - 57.2
+     - 276.0
+     - 10, 5, 94.35
    * - slow, 1.08 V, -40 C, wcs
      - 0
      - 15
      - 7
-     - 164.9
-     - 131.4
-     - 240.9
-     - 15, 7, 165.15
+     - 165.3
+     - 132.0
+     - 244.7
+     - 15, 7, 165.58
    * - fast, 1.32 V, 105 C, bcs
      - 0
      - 5
      - 2
-     - 89.8
-     - 49.0
-     - 303.0
-     - 5, 2, 89.90
+     - 90.0
+     - 49.3
+     - 307.3
+     - 5, 2, 90.09
 
 The window is the smallest distance of a data fuse node from vref, on its right side, 0.2 ns before
 the read sample closes. The mean current of the read runs covers the test pattern, where the blank
-bank (274.8 uA at tt) is the row's case. With mismatch on the whole circuit (10 fixed-seed samples
+bank (278.8 uA at tt) is the row's case. With mismatch on the whole circuit (10 fixed-seed samples
 at tt, rows window_mismatch and window_mismatch_decisions) every slice decided right and the
-smallest window was 90.4 mV. cal_fail stayed low on every good part that CI reads.
+smallest window was 90.3 mV. cal_fail stayed low on every good part that CI reads.
 
 At slow the blown replica's node (552 mV) lies above the top tap (518 mV), so the rb search
 returns 15 whatever rb does (design review finding R4-7). The read costs nothing by it (read code
@@ -404,7 +405,7 @@ at the blown replica's level (402, 559 and 259 mV at tt, slow and fast) to 6 mV 
      - 3.36
      - 2.78
    * - latch_offset, vref 0.25 V (mV sigma)
-     - 2.30
+     - 2.29
      - not run
      - not run
 
@@ -418,14 +419,14 @@ yield``), which the yield run uses.
 Block figures
 -------------
 
-One slice makes no wrong decision against vref from 60 to 900 mV at any corner and leaks 5.97 nA
-at fast. The weakest mux gate conducts 90 uS at slow. With ten drawn slices firing on the bus, the
-sampled vref lies within 0.42, 1.06 and 0.55 mV of its settled tap at tt, slow and fast (row
-vref_settling, worst over every code and the overrange tap), and moves by at most 0.16, 0.23 and
-0.49 mV with the previous code (row vref_history). Ladder and mux leak 18.1 nA at fast. The shift
-chain delivers its word at every corner with a phase gap of 1.08 ns at fast and 2.03 ns at slow. A
-broken replica (rb open, rb shorted, ri open) raises cal_fail at every corner. The slice is
-479 um2 and the bias block 39 um2.
+In the CI run on a clean clone of 2026-12-23, on the extracted blocks: one slice makes no wrong
+decision against vref from 60 to 900 mV at any corner and leaks 5.97 nA at fast. The weakest mux
+gate conducts 90 uS at slow. With ten drawn slices firing on the bus, the sampled vref lies within
+0.46, 1.11 and 0.64 mV of its settled tap at tt, slow and fast (row vref_settling, worst over every
+code and the overrange tap), and moves by at most 0.16, 0.23 and 0.50 mV with the previous code
+(row vref_history). Ladder and mux leak 17.8 nA at fast. The shift chain delivers its word at every
+corner with a phase gap of 1.91 ns at fast and 3.46 ns at slow. A broken replica (rb open, rb
+shorted, ri open) raises cal_fail at every corner. The slice is 479 um2 and the bias block 39 um2.
 
 Ripple
 ------
@@ -519,8 +520,12 @@ Corner crossings
 
 The locked corners leave out some crossings of the specification's ranges. ``make crossings`` runs
 each block's shortest bench and one whole read at them, through crossings/lomtrim_crossings.toml,
-which adds these corners to the project's configuration (schematic netlists with the extracted
-slice and bias block). Every row was met.
+which adds these corners to the project's configuration. The figures below are from its run on the
+extracted core on 2026-12-23. Every row was met but the stretch row window_slip in the supply
+sweep below. The first run on the extracted core, before the
+overrange gate's PMOS was widened, missed vref_settling at ss, 1.08 V, 105 C, wcs (2.08 mV) and
+lost the read at fs, 1.08 V, -40 C with vddd at 1.32 V to a time step too small; both are in the
+design failures.
 
 .. list-table::
    :header-rows: 1
@@ -532,68 +537,69 @@ slice and bias block). Every row was met.
      - Non-overlap (ns)
      - Weakest gate (uS)
    * - ss, 1.08 V, 105 C, wcs
-     - 10, 5, 102.3
-     - 1.87, 0.18
+     - 10, 5, 102.6
+     - 1.47, 0.18
      - 2.18
-     - 2.32
+     - 3.97
      - 117
    * - ff, 1.08 V, 105 C, bcs
-     - 6, 3, 69.1
-     - 1.04, 0.82
+     - 6, 3, 69.3
+     - 1.13, 0.82
      - 2.48
-     - 1.45
+     - 2.60
      - 184
    * - ff, 1.32 V, -40 C, bcs
-     - 8, 4, 86.0
+     - 8, 4, 86.4
      - 0.13, 0.17
      - 2.40
-     - 0.91
+     - 1.60
      - 395
    * - ss, 1.08 V, -40 C, bcs
-     - 9, 4, 102.2
-     - 0.68, 0.20
+     - 9, 4, 102.5
+     - 0.35, 0.20
      - 2.11
-     - 1.89
+     - 3.38
      - 90
    * - ff, 1.32 V, 105 C, wcs
-     - 9, 4, 133.5
-     - 0.70, 0.66
+     - 9, 4, 133.7
+     - 0.83, 0.66
      - 2.78
-     - 1.16
+     - 1.96
      - 412
    * - sf, 1.08 V, -40 C
-     - 12, 6, 121.6
-     - 0.34, 0.20
+     - 12, 6, 122.0
+     - 0.26, 0.20
      - 2.14
-     - 1.60
+     - 2.77
      - 135
    * - fs, 1.08 V, -40 C
-     - 13, 6, 122.5
-     - 0.48, 0.22
+     - 13, 6, 122.9
+     - 0.33, 0.22
      - 2.19
-     - 1.61
+     - 2.83
      - 137
    * - sf, 1.08 V, 105 C
-     - 8, 4, 90.6
+     - 9, 4, 90.8
      - 0.98, 0.48
      - 2.33
-     - 1.81
+     - 3.15
      - 151
    * - fs, 1.08 V, 105 C
-     - 8, 4, 88.8
-     - 1.07, 0.35
+     - 8, 4, 89.0
+     - 0.79, 0.31
      - 2.36
-     - 1.85
+     - 3.27
      - 149
 
-The slice reads every fuse against vref from 60 to 900 mV at each crossing, leaks at most 5.97 nA
-(ff, 1.32 V, 105 C, wcs), and ladder and mux leak at most 18.1 nA there. The offset is the
-untrimmed sigma of 30 samples at 0.25 V. The first run of the crossings, before the ladder bench
-fired its latches and before the sampling PMOS grew to 1u, missed vref_settling at ss, -40 C, bcs
-(7.3 mV) and fs, -40 C (7.2 mV), on the first, cold step of the bench. Both are in the design
-failures.
+Every read, with vddd at 1.08 V, at vdda and at 1.32 V, gave the right word with cal_fail low and
+valid at 1435 ns. The slice reads every fuse against vref from 60 to 900 mV at each crossing, leaks
+at most 5.97 nA (ff, 1.32 V, 105 C, wcs), and ladder and mux leak at most 18.1 nA there. The offset is the untrimmed sigma of 30 samples at 0.25 V. The first run of the crossings,
+on schematic netlists before the ladder bench fired its latches and before the sampling PMOS grew
+to 1u, missed vref_settling at ss, -40 C, bcs (7.3 mV) and fs, -40 C (7.2 mV), on the first, cold
+step of the bench. Both are in the design failures.
 
-The window over the supply at ff, 105 C, bcs (DR-11), from the same target:
+The window over the supply at ff, 105 C, bcs (DR-11), from the same target, at ibias 10 uA and at
+both ends of its range:
 
 .. list-table::
    :header-rows: 1
@@ -609,15 +615,15 @@ The window over the supply at ff, 105 C, bcs (DR-11), from the same target:
      - 1.29
      - 1.32
    * - Window (mV)
-     - 69.1
-     - 67.0
-     - 64.6
-     - 62.2
-     - 59.6
-     - 57.0
-     - 90.9
-     - 91.5
-     - 89.8
+     - 69.3
+     - 67.2
+     - 64.9
+     - 62.4
+     - 59.9
+     - 57.3
+     - 90.7
+     - 91.7
+     - 90.0
    * - c_rb
      - 6
      - 6
@@ -628,10 +634,31 @@ The window over the supply at ff, 105 C, bcs (DR-11), from the same target:
      - 5
      - 5
      - 5
+   * - Window at 8.5 uA (mV)
+     - 76.5
+     - 74.9
+     - 73.2
+     - 71.5
+     - 69.8
+     - 68.0
+     - 66.2
+     - 64.4
+     - 62.6
+   * - Window at 11.5 uA (mV)
+     - 93.3
+     - 92.5
+     - 90.9
+     - 88.8
+     - 86.5
+     - 84.1
+     - 81.6
+     - 79.1
+     - 76.5
 
 Below 1.26 V the blown replica lies above tap 6 and c_rb is 6, and the window is smallest at
-1.23 V (57.0 mV), where the plan's analysis put it at 53 mV. The stretch row window_slip, against
-the tap one code above, reads 19.0 mV there.
+1.23 V (57.3 mV), where the plan's analysis put it at 53 mV. The stretch row window_slip, against
+the tap one code above, reads 19.3 mV there, and 21.9 mV at 8.5 uA and 1.32 V. Every run of the
+sweep read the right word with cal_fail low.
 
 Yield
 -----
@@ -691,14 +718,16 @@ millivolts. A run of 10,000 parts takes about 200 s of one core.
 Standby current
 ---------------
 
-In power-down at fast the analog blocks draw 157.7 nA from vdda (limit 200 nA) and the controller
-draws 3183 nA from vddd. The two supplies are measured apart.
+In power-down at fast the analog blocks draw 156.8 nA (limit 200 nA), from vdda and, for sout's
+level shifter, from vddd, and the controller draws 3183 nA from vddd. The controller's supply is
+measured apart.
 
-The standby bench reads the current as the charge drawn from vdda over five clk cycles, so every
+The standby bench reads the current as the charge drawn from vdda and the level shifter's vddd
+over five clk cycles, so every
 charge that the running clock moves in and out of vdda returns within the window and only the
 charge that is used up remains. Its windows sit before a read (pg rises at 1 us), 3 us after pg
 falls with clk still running, and with clk stopped. The figure is the largest of the three. In the
-CI run:
+CI run on a clean clone of 2026-12-23, on the extracted core:
 
 .. list-table::
    :header-rows: 1
@@ -708,25 +737,25 @@ CI run:
      - After (nA)
      - clk stopped (nA)
    * - tt, 1.2 V, 27 C
-     - 5.99
-     - 7.15
+     - 5.79
      - 6.84
+     - 6.54
    * - slow, 1.08 V, -40 C
      - 0.88
-     - 2.57
-     - 2.34
+     - 2.27
+     - 2.08
    * - fast, 1.32 V, 105 C
-     - 154.3
-     - 157.7
-     - 154.5
+     - 152.7
+     - 156.8
+     - 153.5
 
-The figure is 157.7 nA at fast. A power-down operating point with clk low (``signoff sim``, before
+The figure is 156.8 nA at fast. A power-down operating point with clk low (``signoff sim``, before
 the sampling PMOS grew to 1u) gave 4.2, 0.7 and 147.5 nA, so the windows before a read lie a few nA
 above it, which is the clock's own charge in the phase generator and the tail of the mid-rail
 start. After a read the current falls only slowly back, because the middle node of the ladder
 header, the switched code rail and the stack nodes of the buffers (pushed below vssa when their
 inputs fall) decay by leakage alone. Three microseconds after pg falls the after window still reads
-1.2 to 3.4 nA above the before window, so the figure is slightly pessimistic.
+1.0 to 4.1 nA above the before window, so the figure is slightly pessimistic.
 
 The measurement is checked by the row standby_readback: 2.3 mm of rhigh from vdda to vssa draws
 about 100 nA at slow while the reader stays powered down, and the bench reads it back 0.91 nA high
@@ -734,9 +763,9 @@ in the CI run, within the row's 2 nA. That difference is the reader's own curren
 same window without the load), so the measurement itself is good to a few hundredths of a nA.
 
 With vddd at 1.08 V under vdda at 1.32 V (row standby_unequal_supplies, fast) all three windows
-read as with equal supplies (157.7 nA in the CI run), since every controller output is low in power-down. A high output at
-1.08 V would leave the PMOS of its ctrl_buf partly on, 320 nA per buffer at fast against 3.3 nA with
-the input low.
+read as with equal supplies (156.2 nA in the CI run), since every controller output is low in
+power-down. A high output at 1.08 V would leave the PMOS of its ctrl_buf partly on, 320 nA per
+buffer at fast against 3.3 nA with the input low.
 
 The controller's own leakage is reported on its synthesised netlist (stretch row logic_leakage).
 Yosys maps rtl/lomtrim_ctrl.sv onto the kit's standard cells with the typical Liberty, which gives
@@ -838,7 +867,7 @@ Blocks
    * - ladder
      - 32 rppd units of 470 ohm (4u x 7u), half units at the ends and around the overrange tap, 15 kohm in all, behind two stacked PMOS headers of 160u/0.5u
    * - vref_mux
-     - Two levels: 16 tap gates (NMOS 4u/0.5u, PMOS 2u/0.5u) into four groups, four group gates and an overrange gate (NMOS 8u/0.5u, PMOS 4u/0.5u) onto vref, and a NOR predecoder on the switched rail
+     - Two levels: 16 tap gates (NMOS 4u/0.5u, PMOS 2u/0.5u) into four groups, four group gates (NMOS 8u/0.5u, PMOS 4u/0.5u) and an overrange gate (NMOS and PMOS 8u/0.5u) onto vref, and a NOR predecoder on the switched rail
    * - phase_gen
      - clk gated by shift_en and pg, cross-coupled NAND pair with delay pairs into 2u x 2u MIM loads
    * - shift_stage
@@ -886,7 +915,7 @@ load at the three corners.
    * - vref_mux
      - 917
      - Tap gates in tap order, four groups wired as shifted copies, group gates in two 4 um
-       fingers around the vref contact
+       fingers around the vref contact, the overrange PMOS in two fingers as well
      - vref_step_settling: sampled vref within 2 mV of its tap after the largest steps
    * - phase_gen
      - 143
@@ -1117,60 +1146,240 @@ A whole-circuit run spends most of its time evaluating the PSP models, once for 
 iteration (82% in matrix load in a profile of a read at tt), and the factoring takes most of the
 rest. The co-simulated controller, the saved vectors and the measurement code take under 1%.
 Because the bridges are XSPICE devices, ngspice cuts trtol from 7 to 1 for the whole circuit, and
-the benches set it back to 7. For the drawn core the whole-circuit benches moved from the 0.5 ns
-print step as step limit and the Sparse solver to a 5 ns step limit and KLU, which cut the time
-points by a quarter and the factoring by 70%. Reads on the extracted core, four runs at once on the
-otherwise idle machine with one thread each (``signoff sim`` of the read deck with each setting,
-2026-12-23):
+the benches set it back to 7.
+
+Unless a deck sets num_threads, ngspice runs the device models on two OpenMP threads, and every
+deck but the co-simulation bench did so until the CI run that the tables below come from: a run
+took 1.6 to 2 times the CPU of one thread for at most a fifth less wall time, and the eight runs
+at once of ``signoff run`` shared eight cores among sixteen threads. Every deck now sets one
+thread, and the whole-circuit runs factor with KLU in place of the Sparse solver. Paired reads of
+the extracted core, two runs at once on the otherwise idle machine, each the read deck that
+``signoff run`` wrote in an earlier CI run of the same day with only the settings changed, timed
+by ``/usr/bin/time`` (CPU is user plus system time of all threads):
 
 .. list-table::
    :header-rows: 1
 
    * - Setting, corner
-     - Newton iterations
-     - Time points
-     - Matrix load (s)
-     - Factoring (s)
-     - CPU seconds
-   * - 0.5 ns, Sparse, fast
-     - 22750
-     - 6045
-     - 115.7
-     - 21.4
-     - 149.0
-   * - 5 ns, KLU, fast
-     - 19077
-     - 4339
-     - 90.4
-     - 6.3
-     - 105.4
-   * - 0.5 ns, Sparse, slow
-     - 23782
-     - 5757
-     - 127.3
-     - 25.6
-     - 165.0
-   * - 5 ns, KLU, slow
-     - 22011
-     - 4294
-     - 104.8
-     - 7.2
-     - 121.1
+     - Wall (s)
+     - CPU (s)
+   * - Sparse, two threads, fast
+     - 85.6
+     - 169.0
+   * - KLU, one thread, fast
+     - 107.6
+     - 107.5
+   * - Sparse, two threads, slow
+     - 109.5
+     - 216.6
+   * - KLU, one thread, slow
+     - 114.6
+     - 114.4
 
-Both settings gave the same codes, word and cal_fail at both corners, and windows within 0.01 mV
-(89.994 and 89.995 mV at fast, 165.29 and 165.30 mV at slow). The read costs 27 to 29% less, short
-of the half that the review of the finished reader asked for. The same runs took about a third less
-time on the machine an hour earlier, so only figures of one session compare. Three settings that
-went further were refused. Trapezoidal integration and a relative tolerance of 2e-3 each cut a read
-by a further third to two fifths, but in CI runs on a clean clone each stopped whole-circuit runs of
-the drawn core with a time step too small (eleven runs with trapezoidal integration, five with
-2e-3, most of them at slow during the shift and in the ripple runs). A charge tolerance of
-1e-13 C moved c_rb at tt, and trtol 12 stopped the co-simulation with a time reversal. The 150 mV
-opposite-phase ripple row, a stretch row of the project's, left CI for ``make ripple-sweep``, and
-the replica fault aims at a row of the model bench at tt alone (model_window_typical), so it
-reruns one corner where it ran three.
+Both settings gave the same codes, word, cal_fail, valid time and window (89.994 mV at fast,
+165.29 mV at slow). A read costs 36% less CPU at fast and 47% less at slow, short of half at fast.
+A step limit of 5 ns cut a read at fast to 82 CPU-s, but it stopped the 150 mV ripple run at slow,
+60 degrees, with a time step too small on a clock edge of the shift, with either solver, and so did
+1 and 2 ns with KLU; the limit stays at 0.5 ns. Trapezoidal integration and a relative tolerance of
+2e-3 each stopped several whole-circuit runs in CI in the same way, a charge tolerance of 1e-13 C
+moved c_rb at tt, and trtol 12 stopped the co-simulation with a time reversal, so none of them is
+used. The 150 mV opposite-phase ripple row, a stretch row of the project's, left CI for
+``make ripple-sweep``, and the replica fault aims at a row of the model bench at tt alone
+(model_window_typical), so it reruns one corner where it ran three.
 
-CI_TIMES
+CPU of each bench in the CI run of ``make test`` on a clean clone of 2026-12-23, which took 33.9
+minutes on eight cores. ``signoff run`` runs eight decks at once, each one ngspice process on one
+thread; the model bench is a script that runs its decks one after another, and the flow is the
+stock OpenROAD flow. Each figure is a run's time from its command to the last line of its log on
+the busy machine, summed over the bench's runs; with one thread a run and eight runs on eight
+cores, that stands for its CPU (the flow's own threads aside). The ten configurations took
+13,184 s between them, 10,263 of them in signoff/lomtrim.toml, whose spec check took 1,290 s and whose faults
+286 s; sense_slice's 210 offset runs took 326 s, and the other eight configurations, with their
+DRC, LVS and extraction, about 200 s together.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Bench
+     - Runs
+     - Run time, summed (s)
+     - Longest run (s)
+   * - lomtrim
+     - blank
+     - 1
+     - 110
+     - 110
+   * - lomtrim
+     - calfail
+     - 9
+     - 1168
+     - 140
+   * - lomtrim
+     - conductance
+     - 3
+     - 1
+     - 0
+   * - lomtrim
+     - cosim
+     - 3
+     - 32
+     - 11
+   * - lomtrim
+     - flow
+     - 1
+     - 84
+     - 84
+   * - lomtrim
+     - ladder
+     - 3
+     - 226
+     - 77
+   * - lomtrim
+     - leakage
+     - 3
+     - 1
+     - 0
+   * - lomtrim
+     - logic
+     - 1
+     - 3
+     - 3
+   * - lomtrim
+     - model
+     - 3
+     - 896
+     - 312
+   * - lomtrim
+     - offset
+     - 30
+     - 426
+     - 19
+   * - lomtrim
+     - offset_inverted
+     - 1
+     - 0
+     - 0
+   * - lomtrim
+     - offset_known
+     - 1
+     - 0
+     - 0
+   * - lomtrim
+     - read
+     - 5
+     - 562
+     - 122
+   * - lomtrim
+     - read_inverse
+     - 1
+     - 123
+     - 123
+   * - lomtrim
+     - reset
+     - 1
+     - 0
+     - 0
+   * - lomtrim
+     - ripple
+     - 27
+     - 3346
+     - 138
+   * - lomtrim
+     - shift
+     - 3
+     - 22
+     - 8
+   * - lomtrim
+     - slice
+     - 3
+     - 89
+     - 32
+   * - lomtrim
+     - standby
+     - 4
+     - 1227
+     - 318
+   * - lomtrim
+     - standby_readback
+     - 1
+     - 57
+     - 57
+   * - lomtrim
+     - window
+     - 19
+     - 1601
+     - 94
+   * - lomtrim
+     - fault overrange_replica
+     - 1
+     - 3
+     - 3
+   * - lomtrim
+     - fault replica_length
+     - 1
+     - 286
+     - 286
+   * - sense_slice
+     - offset
+     - 210
+     - 2544
+     - 22
+   * - sense_slice
+     - fault latch_drain_contact
+     - 1
+     - 1
+     - 1
+   * - bias
+     - bias_mirror
+     - 3
+     - 13
+     - 5
+   * - ladder
+     - steps
+     - 90
+     - 111
+     - 3
+   * - vref_mux
+     - vref_mux
+     - 3
+     - 71
+     - 24
+   * - vref_mux
+     - fault predecode_copy
+     - 1
+     - 1
+     - 1
+   * - phase_gen
+     - phases
+     - 3
+     - 48
+     - 16
+   * - shift_stage
+     - shift
+     - 3
+     - 29
+     - 11
+   * - ctrl_buf
+     - ctrl_buf
+     - 3
+     - 62
+     - 21
+   * - rail_gate
+     - rail_gate
+     - 3
+     - 36
+     - 13
+   * - level_shift
+     - level_shift
+     - 6
+     - 5
+     - 1
+
+The earlier CI run of the same day, with two threads a run and the 5 ns step limit, took 31.4
+minutes and lost the 150 mV ripple run at slow, 60 degrees. The two runs differ in both settings,
+and these figures were not split between them. CI stays above the specification's aim of 30
+minutes, and ci_time stays in signoff/pending with its figure.
 
 Known limits
 ------------

@@ -453,12 +453,18 @@ remaining block, so the rows that cover them run on the extracted core.
      - A whole read cost 166 CPU-seconds for 1.52 us at fast, and CI took 31 to 66 minutes.
      - minor
      - The time goes to the transistor models, once for every Newton iteration (82% in matrix
-       load). A 5 ns step limit and KLU cut the time points by a quarter and the factoring by 70%:
-       a read of the drawn core took 105 CPU-s at fast and 121 at slow against 149 and 165 with
-       the former settings, in paired runs on the idle machine, with the same codes, word and
-       cal_fail. That is 27 to 29% less, short of half. Trapezoidal integration and reltol 2e-3
-       went further, but each voided whole-circuit runs in CI with a time step too small, so both
-       were dropped. The halving stays open.
+       load). Every deck but one ran ngspice's default two OpenMP threads, which cost 1.6 to 2
+       times the CPU of one; every deck now sets one thread, and the whole-circuit runs factor
+       with KLU. In paired reads of the drawn core a read took 107 CPU-s at fast and 114 at slow
+       against 169 and 217, with the same codes, word, cal_fail and window: 36% and 47% less,
+       short of half at fast. A 5 ns step limit would reach half (82 CPU-s at fast) but stopped a
+       150 mV ripple run at slow with a time step too small, as did trapezoidal integration and
+       reltol 2e-3 on other runs, so the step limit stays at 0.5 ns. The halving at fast stays
+       open.
        The 150 mV opposite-phase stretch row left CI for make ripple-sweep, and the replica fault
        aims at a row at one corner (model_window_typical).
      - CPU of each bench in the datasheet, from the CI run.
+
+Every row named in this table ran in the CI run of ``make test`` on a clean clone of 2026-12-23,
+which ended in SIGNOFF PASS for signoff/lomtrim.toml and for the configuration of every drawn block.
+The whole read at 4 MHz (R6-3) and the paired CPU runs (R6-5) ran outside CI on the same day.

@@ -222,6 +222,12 @@ buffers, the rail gate and the level shifter, and signing each off extracted.
   Magic with no cut, since Magic writes that via with a 0.1 um border. Fix: the via and its metal 5
   island are drawn 0.62 um square. The same cell failed Act.c where a 2 um PMOS strip stepped down
   to a 1 um one at a shared contact, and M1.d and M2.b at lone via landings, each mended in place.
+- **Overrange tap 2.08 mV short at a crossing.** ``make crossings`` on the extracted core read
+  vref 2.08 mV from its tap at ss, 1.08 V, 105 C, wcs (row vref_settling, at most 2 mV), on both
+  steps onto the overrange tap; the schematic netlists had given 1.87 mV. At tov (0.75 vdda) the
+  NMOS of the overrange gate is off, and its 4u PMOS alone carried the step. Fix: that PMOS is 8u
+  in two fingers, which brings the crossing to 1.47 mV (now a tap of code 15) and slow to 0.53 mV
+  from 1.11.
 - **Switched rail dips at a code step.** With its 10 fF estimate gone, the rail of the code
   buffers and the predecoder dips by 230 to 440 mV for about a nanosecond when every code line
   switches at once (15 to 0). It is back within 0.6 mV 10 ns after the step, when sample opens,
@@ -237,5 +243,24 @@ buffers, the rail gate and the level shifter, and signing each off extracted.
   CI run on a clean clone lost eleven whole-circuit runs to a time step too small (read at slow
   during the shift, ripple at tt and slow, window at tt with ibias 11.5 uA). Gear with reltol
   2e-3 then lost five (read, standby and calfail at slow, ripple at tt and slow), where 1e-3 had
-  passed the same reads. None of these is used: every run keeps Gear and reltol 1e-3, and the
-  whole-circuit runs only take a 5 ns step limit and KLU.
+  passed the same reads. None of these is used: every run keeps Gear and reltol 1e-3.
+- **A longer step limit stopped a ripple run on a shift edge.** With a 5 ns step limit and KLU,
+  the next CI run on a clean clone lost the 150 mV ripple run at slow, 60 degrees (a stretch row
+  of the specification) to a time step too small at 1.369 us, on a clock edge of the shift, with
+  every phase and stage node switching. The same run stopped at the same edge with 5 ns and Sparse,
+  and with 1 and 2 ns and KLU, and passed with 0.5 ns and either solver (word right, window
+  168.8 mV). Fix: the whole-circuit runs keep KLU with the 0.5 ns step limit. The NaN operating
+  point with KLU at slow, above, did not come back in the two CI runs of 2026-12-23 with KLU,
+  which both had the 1 Tohm shunt on every node.
+- **A crossing read stopped on a shift edge.** In the first ``make crossings`` on the extracted
+  core the read at fs, 1.08 V, -40 C with vddd at 1.32 V stopped with a time step too small at
+  1.305 us, during the shift, with KLU, with Sparse and with gmin 1e-11. The same deck read the
+  word right (window 122.9 mV) with a 0.25 ns step limit, and with trtol left at 1 (no
+  ``xtrtol``), at 1.3 and 1.9 times the CPU. After the overrange PMOS grew, the same crossing ran
+  through with the usual settings. Nothing in the circuit was changed for it, so the shift's clock
+  edges at cold stay a place where ngspice can stall, and either setting is the way round it for a
+  single run.
+- **Two threads a run.** The sign-off tool runs eight decks at once on the eight cores, and every
+  deck but the co-simulation bench left ngspice at its default of two OpenMP threads, the second
+  busy all through the run: a read took 1.6 to 2 times the CPU of one thread. Fix: every deck sets
+  ``num_threads=1``, as the co-simulation bench did.

@@ -164,18 +164,21 @@ foreach i {0 1 2 3} {
 }
 
 # GROUP AND OVERRANGE GATES
-# One slot under each group and a fifth for tov, all alike: NMOS as two fingers (group, gate,
-# vref, gate, group) and PMOS as one (group, gate, vref). Each group's two first-level columns
-# and its slot's two group columns meet on one bar, and every slot reaches the vref bus by the
-# same column, so no code sees more wiring than another.
+# One slot under each group and a fifth for tov, alike but for one finger: NMOS as two fingers
+# (group, gate, vref, gate, group) and PMOS as one (group, gate, vref), or as two in the tov slot,
+# since at the overrange tap (0.75 vdda) the NMOS is off and the PMOS alone carries the step.
+# Each group's two first-level columns and its slot's two group columns meet on one bar, and
+# every slot reaches the vref bus by the same column, so no code sees more wiring than another.
 for {set g 0} {$g < 5} {incr g} {
     set xs [expr {$x0 + $group_pitch * $g + 1.2}]
+    set p_columns [expr {$g == 4 ? {0 0.88 1.76} : {0 0.88}}]
+    set p_gates [expr {$g == 4 ? {0.44 1.32} : {0.44}}]
     rect ndiff [expr {$xs - 0.15}] $slot_n_bottom [expr {$xs + 1.91}] [expr {$slot_n_bottom + 4}]
-    rect pdiff [expr {$xs - 0.15}] $slot_p_bottom [expr {$xs + 1.03}] [expr {$slot_p_bottom + 4}]
+    rect pdiff [expr {$xs - 0.15}] $slot_p_bottom [expr {$xs + [lindex $p_columns end] + 0.15}] [expr {$slot_p_bottom + 4}]
     foreach column {0 0.88 1.76} {
         strip ndc [expr {$xs + $column}] [expr {$slot_n_bottom + 0.07}] [expr {$slot_n_bottom + 3.93}]
     }
-    foreach column {0 0.88} {
+    foreach column $p_columns {
         strip pdc [expr {$xs + $column}] [expr {$slot_p_bottom + 0.07}] [expr {$slot_p_bottom + 3.93}]
     }
     foreach offset {0.44 1.32} {
@@ -185,11 +188,13 @@ for {set g 0} {$g < 5} {incr g} {
         wire m1 $gate [expr {$slot_n_bottom + 4.24}] $gate [hi_level $g]
         via1 $gate [hi_level $g]
     }
-    set gate [expr {$xs + 0.44}]
-    rect poly [expr {$gate - 0.25}] [expr {$slot_p_bottom - 0.39}] [expr {$gate + 0.25}] [expr {$slot_p_bottom + 4.18}]
-    poly_contact $gate [expr {$slot_p_bottom - 0.24}]
-    wire m1 $gate [expr {$slot_p_bottom - 0.24}] $gate [hi_b_level $g]
-    via1 $gate [hi_b_level $g]
+    foreach offset $p_gates {
+        set gate [expr {$xs + $offset}]
+        rect poly [expr {$gate - 0.25}] [expr {$slot_p_bottom - 0.39}] [expr {$gate + 0.25}] [expr {$slot_p_bottom + 4.18}]
+        poly_contact $gate [expr {$slot_p_bottom - 0.24}]
+        wire m1 $gate [expr {$slot_p_bottom - 0.24}] $gate [hi_b_level $g]
+        via1 $gate [hi_b_level $g]
+    }
 
     # Group columns up to the bar, vref column down to the bus
     foreach column {0 1.76} {
@@ -208,7 +213,7 @@ for {set g 0} {$g < 4} {incr g} {
 }
 set xs_over [expr {$x0 + $group_pitch * 4 + 1.2}]
 wire m2 0.1 [hi_level 4] [expr {$xs_over + 1.32}] [hi_level 4]
-wire m2 0.1 [hi_b_level 4] [expr {$xs_over + 0.44}] [hi_b_level 4]
+wire m2 0.1 [hi_b_level 4] [expr {$xs_over + 1.32}] [hi_b_level 4]
 
 # The overrange tap comes down from the top edge to its slot's bar
 wire m1 [expr {$xs_over + 0.88}] 11.75 [expr {$xs_over + 0.88}] [expr {$top_edge - 0.08}] 0.16

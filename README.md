@@ -55,7 +55,7 @@ in the range (rows read_vddd_low and read_vddd_high).
 
 ## Results
 
-Every figure is from the CI run of `make test` on a clean clone. Every analog block is drawn in
+Every figure in the table is from the CI run of `make test` on a clean clone of 2026-12-23. Every analog block is drawn in
 Magic and signed off extracted in a configuration of its own, and every whole-circuit run simulates
 the extracted core: each block's extracted netlist, with the wire loads between the blocks taken
 from the floorplan of the drawn cells. The chip model takes its parameters from block simulations
@@ -69,23 +69,24 @@ yield run.
 |---|---|---|---|
 | Every bit reads correctly | 0 errors | 0 | read, every corner |
 | Inverse pattern | 0 errors | 0 | read_inverse, tt |
-| 80 mV p-p ripple on vdda and vssa | 0 errors | 0 | ripple, every corner and six phases |
-| 150 mV p-p ripple (stretch) | 0 errors | 0 (45.7 mV of window) | ripple, fast, 240 degrees |
+| 80 mV p-p ripple on vdda and vssa | 0 errors | 0 (47.7 mV of window) | ripple, every corner and six phases; window at fast, 240 degrees |
+| 150 mV p-p ripple (stretch) | 0 errors | 0 (78.0 mV of window) | ripple, every corner at 0, 60 and 120 degrees; window at fast, 0 degrees |
 | Power-good to valid | 2000 ns | 1435 ns | read, every corner |
-| Mean analog current, blank bank | 450 uA | 274.8 uA | blank, tt |
-| Powered-down analog current | 200 nA | 157.7 nA | standby, fast |
+| Mean analog current, blank bank | 450 uA | 278.8 uA | blank, tt |
+| Powered-down analog current | 200 nA | 156.8 nA | standby, fast |
 | Powered-down logic current (reported) | none | 3183 nA | standby, fast, synthesised controller |
-| Latch offset sigma, untrimmed, extracted slice | 8 mV | 2.30 mV (3.36 mV at the rb level, slow) | offset, tt, 30 samples |
-| Sense window, extracted slice | 40 mV | 89.8 mV | window, fast |
+| Latch offset sigma, untrimmed, extracted slice | 8 mV | 2.29 mV (3.36 mV at the rb level, slow) | offset, tt, 30 samples |
+| Sense window | 40 mV | 90.0 mV | window, fast |
 | Model code against transistors | 1 code | 0 | model, every corner |
 | Controller reset, no unknown output | 0 | 0 | reset, Icarus |
 | Logic bench around the chip model | 0 failures | 0 | logic, Icarus, three corners' parameters |
 | Controller in the stock OpenROAD flow: routing and antenna violations | 0 | 0 | flow |
 | Controller's worst setup and hold slack, 5% derate | 0 ns | 4.167 and 0.121 ns | flow, slow and fast |
 
-The model reads 10,000 parts a corner with no bit error (`make yield`). What is not met is listed
-in `signoff/pending`, which `make test` prints: the CI time (31.3 minutes against an aim of 30) and
-the stretch row window_slip in the supply sweep of `make crossings` (19.0 mV at 1.23 V, fast). Both
+The model read 10,000 parts a corner with no bit error (`make yield`, run before the core was
+drawn, on parameters from the extracted slice and bias and the schematic blocks). What is not met
+is listed in `signoff/pending`, which `make test` prints: the CI time (33.9 minutes against an aim
+of 30) and the stretch row window_slip in the supply sweep of `make crossings` (WSS_FIGURE). Both
 are the project's own rows and gate nothing.
 
 ## Use
@@ -104,8 +105,8 @@ Two commands do all the set-up and work, from a clone with the kit in `$PDK_ROOT
   synthesised netlist, and then `signoff run` on signoff/lomtrim.toml (the whole reader on the
   extracted core, kind models) and on the configuration of each drawn block (sense_slice, bias,
   ladder, vref_mux, phase_gen, shift_stage, ctrl_buf, rail_gate, level_shift, kind analog, each with
-  DRC, LVS, the extracted netlist and the block's own row), and prints `signoff/pending`. CI runs `.ci/run`, which installs what the build
-  uses and calls `make test`.
+  DRC, LVS, the extracted netlist and the block's own row), and prints `signoff/pending`. CI runs
+  `.ci/run`, which installs what the build uses and calls `make test`.
 
 Outside CI, `make crossings` runs each block's shortest bench and one whole read at the crossings
 of the specification's ranges, `make ripple-sweep` runs twelve ripple phases at the fast corner,
