@@ -49,8 +49,10 @@ ccal cal_fail 0 10f
 * 107 CPU-s where the Sparse solver with ngspice's default two threads took 168. The step limit
 * stays at 0.5 ns: at 1, 2 and 5 ns with KLU, and at 5 ns with Sparse, the 150 mV ripple run at
 * slow, 60 degrees, stops with a time step too small on a clock edge of the shift.
+* cshunt puts 10 aF from every node to ground. Without it two 150 mV ripple runs at slow stopped
+* with a time step too small while a latch fired; with it they ran through with the same word.
 .param tmax=0.5n
-.option klu
+.option klu cshunt=1e-17
 .tran {tstep} {tstop} 0 {tmax}
 .csparam tclk={tclk} tedge={tedge} vhalf={vdd/2} vdhalf={vddd/2} tstop={tstop} decode_word={decode_word}
 .csparam e0={e0} e1={e1} e2={e2} e3={e3} e4={e4} e5={e5} e6={e6} e7={e7}

@@ -439,7 +439,7 @@ gates within the ripple period, so what remains is the share of the supply diffe
 tap carries, which calibration tracks at low frequency but not at 100 MHz.
 
 ``make ripple-sweep`` runs twelve phases at the fast corner, where the window is smallest, at 80
-and 150 mV p-p (schematic netlists with the extracted slice and bias block). Every word was right.
+and 150 mV p-p, on the extracted core (2026-12-23). Every word was right, with cal_fail low.
 
 .. list-table::
    :header-rows: 1
@@ -450,70 +450,72 @@ and 150 mV p-p (schematic netlists with the extracted slice and bias block). Eve
      - Window at 150 mV (mV)
      - c_rb at 150 mV
    * - 0
-     - 86.7
+     - 86.0
      - 5
-     - 79.0
+     - 77.9
      - 5
    * - 30
-     - 92.8
+     - 91.9
+     - 5
+     - 88.8
+     - 5
+   * - 60
+     - 90.1
      - 5
      - 90.2
      - 5
-   * - 60
-     - 90.3
-     - 5
-     - 90.8
-     - 5
    * - 90
-     - 86.1
+     - 86.7
      - 5
-     - 82.9
+     - 83.8
      - 5
    * - 120
-     - 82.8
+     - 84.1
      - 5
-     - 76.7
+     - 79.0
      - 5
    * - 150
-     - 81.4
-     - 5
-     - 74.0
-     - 5
-   * - 180
-     - 82.2
-     - 5
-     - 75.6
-     - 5
-   * - 210
-     - 85.1
-     - 5
-     - 81.1
-     - 5
-   * - 240
-     - 89.4
-     - 5
-     - 45.7
-     - 6
-   * - 270
-     - 53.0
-     - 6
-     - 56.6
-     - 6
-   * - 300
-     - 57.7
-     - 6
-     - 65.4
-     - 6
-   * - 330
      - 83.1
      - 5
-     - 69.7
+     - 77.1
+     - 5
+   * - 180
+     - 83.9
+     - 5
+     - 78.6
+     - 5
+   * - 210
+     - 86.4
+     - 5
+     - 37.9
+     - 6
+   * - 240
+     - 47.8
+     - 6
+     - 46.4
+     - 6
+   * - 270
+     - 52.7
+     - 6
+     - 55.8
+     - 6
+   * - 300
+     - 56.8
+     - 6
+     - 63.3
+     - 6
+   * - 330
+     - 82.7
+     - 5
+     - 67.0
      - 6
 
 At fast the blown replica sits 10 to 12 mV under tap 6, so ripple in the rb decisions can move
-c_rb from 5 to 6 and the read code from 2 to 3. The window then falls to 53.0 mV at 80 mV and to
-45.7 mV at 150 mV, still with every bit right. Before the reference path was rebuilt, 80 mV left
-25.9 mV and 150 mV left 6.5 mV (fast, 60 degrees).
+c_rb from 5 to 6 and the read code from 2 to 3. The window then falls to 47.8 mV at 80 mV
+(240 degrees). At 150 mV, a stretch condition, it falls to 37.9 mV at 210 degrees, under the
+40 mV of the window row, which holds without ripple; every bit still read right there. On the
+schematic netlists the same sweep had left 45.7 mV at 150 mV, and before the reference path was
+rebuilt, 80 mV left 25.9 mV and 150 mV left 6.5 mV (fast, 60 degrees).
 
 Corner crossings
 ----------------
@@ -593,9 +595,10 @@ design failures.
 
 Every read, with vddd at 1.08 V, at vdda and at 1.32 V, gave the right word with cal_fail low and
 valid at 1435 ns. The slice reads every fuse against vref from 60 to 900 mV at each crossing, leaks
-at most 5.97 nA (ff, 1.32 V, 105 C, wcs), and ladder and mux leak at most 18.1 nA there. The offset is the untrimmed sigma of 30 samples at 0.25 V. The first run of the crossings,
-on schematic netlists before the ladder bench fired its latches and before the sampling PMOS grew
-to 1u, missed vref_settling at ss, -40 C, bcs (7.3 mV) and fs, -40 C (7.2 mV), on the first, cold
+at most 5.97 nA (ff, 1.32 V, 105 C, wcs), and ladder and mux leak at most 18.1 nA there. The
+offset is the untrimmed sigma of 30 samples at 0.25 V. The first run of the crossings, on
+schematic netlists before the ladder bench fired its latches and before the sampling PMOS grew to
+1u, missed vref_settling at ss, -40 C, bcs (7.3 mV) and fs, -40 C (7.2 mV), on the first, cold
 step of the bench. Both are in the design failures.
 
 The window over the supply at ff, 105 C, bcs (DR-11), from the same target, at ibias 10 uA and at
@@ -710,7 +713,9 @@ No part failed. At fast the smallest window (51.5 mV) comes from parts whose rb 
 ripple push c_rb from 5 to 6. One read of the model at each of the twelve phases of the ripple
 sweep (fast, 80 mV, offsets at their mean, read_tb.sv with the parameters of this run) gives c_rb 6
 and windows of 56.6 to 57.8 mV at 240 to 300 degrees, and c_rb 5 with 83.7 to 92.5 mV elsewhere.
-The transistors gave c_rb 6 at 270 and 300 degrees with 53.0 and 57.7 mV. The model takes the
+The transistors of the same time (schematic netlists) gave c_rb 6 at 270 and 300 degrees with
+53.0 and 57.7 mV; the extracted core gives c_rb 6 at 240 to 300 degrees with 47.8 to 56.8 mV,
+which this model run, made before the core was drawn, was not set against. The model takes the
 ripple as a change of the ladder's span at the instant that sample closes and leaves out its
 effect on the sense current and on the latch, so it follows the code shift but not the last few
 millivolts. A run of 10,000 parts takes about 200 s of one core.

@@ -55,15 +55,15 @@ in the range (rows read_vddd_low and read_vddd_high).
 
 ## Results
 
-Every figure in the table is from the CI run of `make test` on a clean clone of 2026-12-23. Every analog block is drawn in
-Magic and signed off extracted in a configuration of its own, and every whole-circuit run simulates
-the extracted core: each block's extracted netlist, with the wire loads between the blocks taken
-from the floorplan of the drawn cells. The chip model takes its parameters from block simulations
-of the same netlists at each corner, the logic bench runs the controller's RTL against the model,
-and the flow rows come from the routed controller. Every configuration ends in SIGNOFF PASS. The
-datasheet (doc/datasheet.rst) has every row with its margin and worst corner, the conditions, the
-supply domains, the bias and clock ranges, the corner crossings, the ripple sweep and the model's
-yield run.
+Every figure in the table is from the CI run of `make test` on a clean clone of 2026-12-23. Every
+analog block is drawn in Magic and signed off extracted in a configuration of its own, and every
+whole-circuit run simulates the extracted core: each block's extracted netlist, with the wire loads
+between the blocks taken from the floorplan of the drawn cells. The chip model takes its
+parameters from block simulations of the same netlists at each corner, the logic bench runs the
+controller's RTL against the model, and the flow rows come from the routed controller. Every
+configuration ends in SIGNOFF PASS. The datasheet (doc/datasheet.rst) has every row with its
+margin and worst corner, the conditions, the supply domains, the bias and clock ranges, the corner
+crossings, the ripple sweep and the model's yield run.
 
 | Row | Limit | Result | Bench, worst corner |
 |---|---|---|---|
@@ -86,8 +86,12 @@ yield run.
 The model read 10,000 parts a corner with no bit error (`make yield`, run before the core was
 drawn, on parameters from the extracted slice and bias and the schematic blocks). What is not met
 is listed in `signoff/pending`, which `make test` prints: the CI time (33.9 minutes against an aim
-of 30) and the stretch row window_slip in the supply sweep of `make crossings` (WSS_FIGURE). Both
-are the project's own rows and gate nothing.
+of 30) and the stretch row window_slip in the supply sweep of `make crossings` (19.3 mV at 1.23 V,
+fast). Both are the project's own rows and gate nothing. Outside CI, `make ripple-sweep` on the
+extracted core read every word right at twelve phases, but at 150 mV p-p and 210 degrees the
+window fell to 37.9 mV, under the 40 mV that the window row holds without ripple (datasheet,
+Ripple). `make crossings` on the extracted core met every other row at nine crossings of the
+specification's ranges.
 
 ## Use
 
