@@ -305,7 +305,7 @@ the CI run on a clean clone of 2026-12-23):
      - 5
      - 94.3
      - 57.2
-     - 276.0
+     - 276.1
      - 10, 5, 94.35
    * - slow, 1.08 V, -40 C, wcs
      - 0
@@ -321,14 +321,14 @@ the CI run on a clean clone of 2026-12-23):
      - 2
      - 90.0
      - 49.3
-     - 307.3
+     - 307.4
      - 5, 2, 90.09
 
 The window is the smallest distance of a data fuse node from vref, on its right side, 0.2 ns before
 the read sample closes. The mean current of the read runs covers the test pattern, where the blank
 bank (278.8 uA at tt) is the row's case. With mismatch on the whole circuit (10 fixed-seed samples
 at tt, rows window_mismatch and window_mismatch_decisions) every slice decided right and the
-smallest window was 90.3 mV. cal_fail stayed low on every good part that CI reads.
+smallest window was 89.7 mV. cal_fail stayed low on every good part that CI reads.
 
 At slow the blown replica's node (552 mV) lies above the top tap (518 mV), so the rb search
 returns 15 whatever rb does (design review finding R4-7). The read costs nothing by it (read code
@@ -422,9 +422,9 @@ Block figures
 In the CI run on a clean clone of 2026-12-23, on the extracted blocks: one slice makes no wrong
 decision against vref from 60 to 900 mV at any corner and leaks 5.97 nA at fast. The weakest mux
 gate conducts 90 uS at slow. With ten drawn slices firing on the bus, the sampled vref lies within
-0.46, 1.11 and 0.64 mV of its settled tap at tt, slow and fast (row vref_settling, worst over every
+0.37, 0.53 and 0.64 mV of its settled tap at tt, slow and fast (row vref_settling, worst over every
 code and the overrange tap), and moves by at most 0.16, 0.23 and 0.50 mV with the previous code
-(row vref_history). Ladder and mux leak 17.8 nA at fast. The shift chain delivers its word at every
+(row vref_history). Ladder and mux leak 18.1 nA at fast. The shift chain delivers its word at every
 corner with a phase gap of 1.91 ns at fast and 3.46 ns at slow. A broken replica (rb open, rb
 shorted, ri open) raises cal_fail at every corner. The slice is 479 um2 and the bias block 39 um2.
 
@@ -723,7 +723,7 @@ millivolts. A run of 10,000 parts takes about 200 s of one core.
 Standby current
 ---------------
 
-In power-down at fast the analog blocks draw 156.8 nA (limit 200 nA), from vdda and, for sout's
+In power-down at fast the analog blocks draw 157.3 nA (limit 200 nA), from vdda and, for sout's
 level shifter, from vddd, and the controller draws 3183 nA from vddd. The controller's supply is
 measured apart.
 
@@ -743,24 +743,24 @@ CI run on a clean clone of 2026-12-23, on the extracted core:
      - clk stopped (nA)
    * - tt, 1.2 V, 27 C
      - 5.79
-     - 6.84
-     - 6.54
+     - 6.86
+     - 6.56
    * - slow, 1.08 V, -40 C
-     - 0.88
+     - 0.89
      - 2.27
      - 2.08
    * - fast, 1.32 V, 105 C
-     - 152.7
-     - 156.8
-     - 153.5
+     - 153.0
+     - 157.3
+     - 153.9
 
-The figure is 156.8 nA at fast. A power-down operating point with clk low (``signoff sim``, before
+The figure is 157.3 nA at fast. A power-down operating point with clk low (``signoff sim``, before
 the sampling PMOS grew to 1u) gave 4.2, 0.7 and 147.5 nA, so the windows before a read lie a few nA
 above it, which is the clock's own charge in the phase generator and the tail of the mid-rail
 start. After a read the current falls only slowly back, because the middle node of the ladder
 header, the switched code rail and the stack nodes of the buffers (pushed below vssa when their
 inputs fall) decay by leakage alone. Three microseconds after pg falls the after window still reads
-1.0 to 4.1 nA above the before window, so the figure is slightly pessimistic.
+1.1 to 4.3 nA above the before window, so the figure is slightly pessimistic.
 
 The measurement is checked by the row standby_readback: 2.3 mm of rhigh from vdda to vssa draws
 about 100 nA at slow while the reader stays powered down, and the bench reads it back 0.91 nA high
@@ -768,7 +768,7 @@ in the CI run, within the row's 2 nA. That difference is the reader's own curren
 same window without the load), so the measurement itself is good to a few hundredths of a nA.
 
 With vddd at 1.08 V under vdda at 1.32 V (row standby_unequal_supplies, fast) all three windows
-read as with equal supplies (156.2 nA in the CI run), since every controller output is low in
+read as with equal supplies (156.7 nA in the CI run), since every controller output is low in
 power-down. A high output at 1.08 V would leave the PMOS of its ctrl_buf partly on, 320 nA per
 buffer at fast against 3.3 nA with the input low.
 
@@ -1154,7 +1154,7 @@ Because the bridges are XSPICE devices, ngspice cuts trtol from 7 to 1 for the w
 the benches set it back to 7.
 
 Unless a deck sets num_threads, ngspice runs the device models on two OpenMP threads, and every
-deck but the co-simulation bench did so until the CI run that the tables below come from: a run
+deck but the co-simulation bench did so until the second CI run of 2026-12-23: a run
 took 1.6 to 2 times the CPU of one thread for at most a fifth less wall time, and the eight runs
 at once of ``signoff run`` shared eight cores among sixteen threads. Every deck now sets one
 thread, and the whole-circuit runs factor with KLU in place of the Sparse solver. Paired reads of
@@ -1185,22 +1185,27 @@ Both settings gave the same codes, word, cal_fail, valid time and window (89.994
 165.29 mV at slow). A read costs 36% less CPU at fast and 47% less at slow, short of half at fast.
 A step limit of 5 ns cut a read at fast to 82 CPU-s, but it stopped the 150 mV ripple run at slow,
 60 degrees, with a time step too small on a clock edge of the shift, with either solver, and so did
-1 and 2 ns with KLU; the limit stays at 0.5 ns. Trapezoidal integration and a relative tolerance of
-2e-3 each stopped several whole-circuit runs in CI in the same way, a charge tolerance of 1e-13 C
+1 and 2 ns with KLU; the limit stays at 0.5 ns. The whole-circuit runs also put 10 aF from every
+node to ground (``cshunt``), since two 150 mV ripple runs at slow had stopped in the same way while
+a latch fired; the paired reads above ran without it, and the slow ripple reads with it took 107
+and 109 CPU-s. It did not keep the 150 mV run at slow, 60 degrees, from stopping in the last CI
+run, which signoff/pending lists. Trapezoidal integration and a relative tolerance of 2e-3 each
+stopped several whole-circuit runs in CI in the same way, a charge tolerance of 1e-13 C
 moved c_rb at tt, and trtol 12 stopped the co-simulation with a time reversal, so none of them is
 used. The 150 mV opposite-phase ripple row, a stretch row of the project's, left CI for
 ``make ripple-sweep``, and the replica fault aims at a row of the model bench at tt alone
 (model_window_typical), so it reruns one corner where it ran three.
 
-CPU of each bench in the CI run of ``make test`` on a clean clone of 2026-12-23, which took 33.9
+CPU of each bench in the CI run of ``make test`` on a clean clone of 2026-12-23, which took 32.1
 minutes on eight cores. ``signoff run`` runs eight decks at once, each one ngspice process on one
 thread; the model bench is a script that runs its decks one after another, and the flow is the
 stock OpenROAD flow. Each figure is a run's time from its command to the last line of its log on
 the busy machine, summed over the bench's runs; with one thread a run and eight runs on eight
 cores, that stands for its CPU (the flow's own threads aside). The ten configurations took
-13,184 s between them, 10,263 of them in signoff/lomtrim.toml, whose spec check took 1,290 s and whose faults
-286 s; sense_slice's 210 offset runs took 326 s, and the other eight configurations, with their
-DRC, LVS and extraction, about 200 s together.
+12,501 s between them, 9,601 of them in signoff/lomtrim.toml, whose spec check took 1,213 s and
+whose faults 270 s; sense_slice's 210 offset runs took 326 s, the other eight configurations, with
+their DRC, LVS and extraction, 153 s together, and the build and the controller's testbenches the
+remaining 157 s.
 
 .. list-table::
    :header-rows: 1
@@ -1213,13 +1218,13 @@ DRC, LVS and extraction, about 200 s together.
    * - lomtrim
      - blank
      - 1
-     - 110
-     - 110
+     - 103
+     - 103
    * - lomtrim
      - calfail
      - 9
-     - 1168
-     - 140
+     - 921
+     - 106
    * - lomtrim
      - conductance
      - 3
@@ -1228,18 +1233,18 @@ DRC, LVS and extraction, about 200 s together.
    * - lomtrim
      - cosim
      - 3
-     - 32
-     - 11
+     - 31
+     - 10
    * - lomtrim
      - flow
      - 1
-     - 84
-     - 84
+     - 83
+     - 83
    * - lomtrim
      - ladder
      - 3
-     - 226
-     - 77
+     - 202
+     - 68
    * - lomtrim
      - leakage
      - 3
@@ -1253,13 +1258,13 @@ DRC, LVS and extraction, about 200 s together.
    * - lomtrim
      - model
      - 3
-     - 896
-     - 312
+     - 826
+     - 285
    * - lomtrim
      - offset
      - 30
-     - 426
-     - 19
+     - 400
+     - 17
    * - lomtrim
      - offset_inverted
      - 1
@@ -1273,13 +1278,13 @@ DRC, LVS and extraction, about 200 s together.
    * - lomtrim
      - read
      - 5
-     - 562
-     - 122
+     - 542
+     - 117
    * - lomtrim
      - read_inverse
      - 1
-     - 123
-     - 123
+     - 113
+     - 113
    * - lomtrim
      - reset
      - 1
@@ -1288,48 +1293,48 @@ DRC, LVS and extraction, about 200 s together.
    * - lomtrim
      - ripple
      - 27
-     - 3346
-     - 138
+     - 3085
+     - 132
    * - lomtrim
      - shift
      - 3
-     - 22
-     - 8
+     - 20
+     - 7
    * - lomtrim
      - slice
      - 3
      - 89
-     - 32
+     - 31
    * - lomtrim
      - standby
      - 4
-     - 1227
-     - 318
+     - 1226
+     - 324
    * - lomtrim
      - standby_readback
      - 1
-     - 57
-     - 57
+     - 49
+     - 49
    * - lomtrim
      - window
      - 19
-     - 1601
-     - 94
+     - 1632
+     - 93
    * - lomtrim
      - fault overrange_replica
      - 1
-     - 3
-     - 3
+     - 4
+     - 4
    * - lomtrim
      - fault replica_length
      - 1
-     - 286
-     - 286
+     - 270
+     - 270
    * - sense_slice
      - offset
      - 210
-     - 2544
-     - 22
+     - 2554
+     - 16
    * - sense_slice
      - fault latch_drain_contact
      - 1
@@ -1338,18 +1343,18 @@ DRC, LVS and extraction, about 200 s together.
    * - bias
      - bias_mirror
      - 3
-     - 13
-     - 5
+     - 12
+     - 4
    * - ladder
      - steps
      - 90
-     - 111
-     - 3
+     - 107
+     - 2
    * - vref_mux
      - vref_mux
      - 3
-     - 71
-     - 24
+     - 60
+     - 21
    * - vref_mux
      - fault predecode_copy
      - 1
@@ -1358,33 +1363,34 @@ DRC, LVS and extraction, about 200 s together.
    * - phase_gen
      - phases
      - 3
-     - 48
-     - 16
+     - 39
+     - 13
    * - shift_stage
      - shift
      - 3
-     - 29
-     - 11
+     - 27
+     - 10
    * - ctrl_buf
      - ctrl_buf
      - 3
-     - 62
-     - 21
+     - 57
+     - 19
    * - rail_gate
      - rail_gate
      - 3
-     - 36
-     - 13
+     - 35
+     - 12
    * - level_shift
      - level_shift
      - 6
-     - 5
-     - 1
+     - 6
+     - 2
 
-The earlier CI run of the same day, with two threads a run and the 5 ns step limit, took 31.4
-minutes and lost the 150 mV ripple run at slow, 60 degrees. The two runs differ in both settings,
-and these figures were not split between them. CI stays above the specification's aim of 30
-minutes, and ci_time stays in signoff/pending with its figure.
+The first CI run of the same day on the drawn core, with two threads a run and the 5 ns step
+limit, took 31.4 minutes and lost the 150 mV ripple run at slow, 60 degrees; a later one with one
+thread and the 0.5 ns limit took 33.9 minutes. The runs differ in more than one setting, and these
+figures were not split between them. CI stays above the specification's aim of 30 minutes, and
+ci_time stays in signoff/pending with its figure.
 
 Known limits
 ------------

@@ -459,8 +459,10 @@ remaining block, so the rows that cover them run on the extracted core.
        against 169 and 217, with the same codes, word, cal_fail and window: 36% and 47% less,
        short of half at fast. A 5 ns step limit would reach half (82 CPU-s at fast) but stopped a
        150 mV ripple run at slow with a time step too small, as did trapezoidal integration and
-       reltol 2e-3 on other runs, so the step limit stays at 0.5 ns. The halving at fast stays
-       open.
+       reltol 2e-3 on other runs, so the step limit stays at 0.5 ns, and 10 aF on every node
+       (cshunt) let two 150 mV ripple runs at slow through that had stopped in the same way,
+       though in the last CI run the third (60 degrees) stopped instead, and stays in
+       signoff/pending. The halving at fast stays open.
        The 150 mV opposite-phase stretch row left CI for make ripple-sweep, and the replica fault
        aims at a row at one corner (model_window_typical).
      - CPU of each bench in the datasheet, from the CI run.

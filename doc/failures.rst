@@ -257,9 +257,19 @@ buffers, the rail gate and the level shifter, and signing each off extracted.
   1.305 us, during the shift, with KLU, with Sparse and with gmin 1e-11. The same deck read the
   word right (window 122.9 mV) with a 0.25 ns step limit, and with trtol left at 1 (no
   ``xtrtol``), at 1.3 and 1.9 times the CPU. After the overrange PMOS grew, the same crossing ran
-  through with the usual settings. Nothing in the circuit was changed for it, so the shift's clock
-  edges at cold stay a place where ngspice can stall, and either setting is the way round it for a
-  single run.
+  through with the usual settings. Nothing in the circuit was changed for it; the shunt
+  capacitance of the next item also lets the first deck run through.
+- **Two 150 mV ripple runs at slow stopped while a latch fired.** The next CI run on a clean clone,
+  with the wider overrange PMOS, lost the 150 mV ripple runs at slow, 0 and 120 degrees (stretch
+  row read_ripple_150), to a time step too small at 0.849 us, while the latches of the sixth
+  calibration decision regenerated. Sparse ran both through, and so did KLU with ``cshunt=1e-17``
+  (10 aF from every node to ground), with windows of 171.2 and 156.6 mV and the right word. The
+  whole-circuit runs now set ``cshunt=1e-17``, and the same option also ran through the crossing
+  deck above and the 5 ns deck of the ripple run at slow, 60 degrees. It is not a cure: in the CI
+  run on a clean clone with it, 0 and 120 degrees ran through but the 150 mV run at slow,
+  60 degrees, stopped at 1.159 us, during the shift. Each change of the core or of the solver has
+  moved these stops between the 150 mV runs at slow, so the stretch row read_ripple_150 stays in
+  signoff/pending for that run. The circuit reads right wherever the run completes.
 - **Two threads a run.** The sign-off tool runs eight decks at once on the eight cores, and every
   deck but the co-simulation bench left ngspice at its default of two OpenMP threads, the second
   busy all through the run: a read took 1.6 to 2 times the CPU of one thread. Fix: every deck sets

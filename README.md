@@ -69,11 +69,11 @@ crossings, the ripple sweep and the model's yield run.
 |---|---|---|---|
 | Every bit reads correctly | 0 errors | 0 | read, every corner |
 | Inverse pattern | 0 errors | 0 | read_inverse, tt |
-| 80 mV p-p ripple on vdda and vssa | 0 errors | 0 (47.7 mV of window) | ripple, every corner and six phases; window at fast, 240 degrees |
-| 150 mV p-p ripple (stretch) | 0 errors | 0 (78.0 mV of window) | ripple, every corner at 0, 60 and 120 degrees; window at fast, 0 degrees |
+| 80 mV p-p ripple on vdda and vssa | 0 errors | 0 (47.8 mV of window) | ripple, every corner and six phases; window at fast, 240 degrees |
+| 150 mV p-p ripple (stretch) | 0 errors | 0 in 8 of 9 runs (77.9 mV of window) | ripple, every corner at 0, 60 and 120 degrees; window at fast, 0 degrees; the run at slow, 60 degrees, stopped in the simulator |
 | Power-good to valid | 2000 ns | 1435 ns | read, every corner |
 | Mean analog current, blank bank | 450 uA | 278.8 uA | blank, tt |
-| Powered-down analog current | 200 nA | 156.8 nA | standby, fast |
+| Powered-down analog current | 200 nA | 157.3 nA | standby, fast |
 | Powered-down logic current (reported) | none | 3183 nA | standby, fast, synthesised controller |
 | Latch offset sigma, untrimmed, extracted slice | 8 mV | 2.29 mV (3.36 mV at the rb level, slow) | offset, tt, 30 samples |
 | Sense window | 40 mV | 90.0 mV | window, fast |
@@ -85,13 +85,14 @@ crossings, the ripple sweep and the model's yield run.
 
 The model read 10,000 parts a corner with no bit error (`make yield`, run before the core was
 drawn, on parameters from the extracted slice and bias and the schematic blocks). What is not met
-is listed in `signoff/pending`, which `make test` prints: the CI time (33.9 minutes against an aim
-of 30) and the stretch row window_slip in the supply sweep of `make crossings` (19.3 mV at 1.23 V,
-fast). Both are the project's own rows and gate nothing. Outside CI, `make ripple-sweep` on the
+is listed in `signoff/pending`, which `make test` prints: the CI time (32.1 minutes against an aim
+of 30), the stretch row window_slip in the supply sweep of `make crossings` (19.3 mV at 1.23 V,
+fast), and the run of the stretch row read_ripple_150 at slow, 60 degrees, which stops in ngspice
+with a time step too small. None of the three gates CI. Outside CI, `make ripple-sweep` on the
 extracted core read every word right at twelve phases, but at 150 mV p-p and 210 degrees the
 window fell to 37.9 mV, under the 40 mV that the window row holds without ripple (datasheet,
-Ripple). `make crossings` on the extracted core met every other row at nine crossings of the
-specification's ranges.
+Ripple). `make crossings` on the extracted core met every row at nine crossings of the
+specification's ranges but the stretch row window_slip in its supply sweep.
 
 ## Use
 
