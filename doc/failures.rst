@@ -269,7 +269,8 @@ buffers, the rail gate and the level shifter, and signing each off extracted.
   run on a clean clone with it, 0 and 120 degrees ran through but the 150 mV run at slow,
   60 degrees, stopped at 1.159 us, during the shift. Each change of the core or of the solver has
   moved these stops between the 150 mV runs at slow, so the stretch row read_ripple_150 stays in
-  signoff/pending for that run. The circuit reads right wherever the run completes.
+  signoff/pending for that run. The same deck with Sparse in place of KLU, run outside CI, read
+  every bit right (window 168.8 mV); the circuit reads right wherever the run completes.
 - **Two threads a run.** The sign-off tool runs eight decks at once on the eight cores, and every
   deck but the co-simulation bench left ngspice at its default of two OpenMP threads, the second
   busy all through the run: a read took 1.6 to 2 times the CPU of one thread. Fix: every deck sets
