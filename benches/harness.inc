@@ -46,11 +46,12 @@ ccal cal_fail 0 10f
 * SOLVER
 * A whole-circuit run spends its time in the transistor models, once for every Newton iteration.
 * Each deck sets one thread, and KLU factors the matrix: a read at fast on the extracted core took
-* 107 CPU-s where the Sparse solver with ngspice's default two threads took 168. The step limit
+* 107 CPU-s where the Sparse solver with ngspice's default two threads took 169. The step limit
 * stays at 0.5 ns: at 1, 2 and 5 ns with KLU, and at 5 ns with Sparse, the 150 mV ripple run at
 * slow, 60 degrees, stops with a time step too small on a clock edge of the shift.
 * cshunt puts 10 aF from every node to ground. Without it two 150 mV ripple runs at slow stopped
-* with a time step too small while a latch fired; with it they ran through with the same word.
+* with a time step too small while a latch fired; with it they ran through with the same word,
+* but the run at 60 degrees then stopped in the shift, which signoff/pending lists.
 .param tmax=0.5n
 .option klu cshunt=1e-17
 .tran {tstep} {tstop} 0 {tmax}

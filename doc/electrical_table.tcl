@@ -39,8 +39,11 @@ proc source_of {config name bench status} {
         flow {return "routed controller"}
     }
     # The standby deck also holds the synthesised controller's standard-cell netlists for the row
-    # logic_leakage, which signoff reports as schematic; its analog current is the extracted core's.
-    if {$bench eq "standby"} {return "extracted core"}
+    # logic_leakage, which signoff reports as schematic; its analog current is the extracted core's
+    # only while every cell of the configuration has a layout.
+    if {$bench eq "standby" && ![regexp {layout\s*=\s*""} [fileutil::cat $config]]} {
+        return "extracted core"
+    }
     if {[string match *schematic* $status]} {return "schematic of a block not yet drawn"}
     set cell [file rootname [file tail $config]]
     if {$cell eq "lomtrim"} {return "extracted core"}
