@@ -481,7 +481,7 @@ C {devices/lab_pin.sym} 1240 -200 0 0 {name=l350 sig_type=std_logic lab=lo3_b}
 C {devices/lab_pin.sym} 1280 -170 0 1 {name=l351 sig_type=std_logic lab=group3}
 C {devices/lab_pin.sym} 1280 -200 0 1 {name=l352 sig_type=std_logic lab=vdda}
 T {GROUP AND OVERRANGE GATES} 1560 -1600 0 0 0.3 0.3 {}
-T {N 8u/0.5u and P 4u/0.5u. With the 15 kohm ladder, vref settles within 1 mV in the 60 ns before sample falls.} 1560 -1560 0 0 0.2 0.2 {}
+T {Group gates N 8u/0.5u and P 4u/0.5u. With the 15 kohm ladder, vref settles within 0.64 mV at the three corners and 1.47 mV at the crossings in the 60 ns before sample falls.} 1560 -1560 0 0 0.2 0.2 {}
 T {NMOS in two fingers of 4u around the vref contact, so each gate row matches the 4u tap gates above it} 1560 -1520 0 0 0.2 0.2 {}
 T {The overrange PMOS is 8u in two fingers: at tov (0.75 vdda) the NMOS is off, and 4u left vref 2.08 mV short at ss, 1.08 V, 105 C.} 1560 -1480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -1400 0 0 {name=M89 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
