@@ -462,7 +462,7 @@ remaining block, so the rows that cover them run on the extracted core.
        reltol 2e-3 on other runs, so the step limit stays at 0.5 ns, and 10 aF on every node
        (cshunt) let two 150 mV ripple runs at slow through that had stopped in the same way,
        though in the last CI run the third (60 degrees) stopped instead, and stays in
-       signoff/pending. The halving at fast stays open.
+       signoff/pending. The halving at fast stays open (read_cpu_half in signoff/pending).
        The 150 mV opposite-phase stretch row left CI for make ripple-sweep, and the replica fault
        aims at a row at one corner (model_window_typical).
      - CPU of each bench in the datasheet, from the CI run.

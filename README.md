@@ -87,8 +87,9 @@ The model read 10,000 parts a corner with no bit error (`make yield`, run before
 drawn, on parameters from the extracted slice and bias and the schematic blocks). What is not met
 is listed in `signoff/pending`, which `make test` prints: the CI time (32.1 minutes against an aim
 of 30), the stretch row window_slip in the supply sweep of `make crossings` (19.3 mV at 1.23 V,
-fast), and the run of the stretch row read_ripple_150 at slow, 60 degrees, which stops in ngspice
-with a time step too small. None of the three gates CI. Outside CI, `make ripple-sweep` on the
+fast), the run of the stretch row read_ripple_150 at slow, 60 degrees, which stops in ngspice
+with a time step too small, and the CPU of a whole read at fast, 36% less than before the drawn
+core where the review of the finished reader asked for half. None of the four gates CI. Outside CI, `make ripple-sweep` on the
 extracted core read every word right at twelve phases, but at 150 mV p-p and 210 degrees the
 window fell to 37.9 mV, under the 40 mV that the window row holds without ripple (datasheet,
 Ripple). `make crossings` on the extracted core met every row at nine crossings of the
