@@ -6,6 +6,7 @@ Controller co-simulation against replica comparators
 .param vddd={vdd}
 .param v_ri=4m v_rb=400m
 .param period=20n
+.param margin_mode=0
 
 * SUPPLIES
 vddd vddd 0 {vddd}
@@ -17,8 +18,15 @@ rclk clk_source clk 50
 vpg pg_source 0 pwl(0 0 83n 0 83.1n {vdd})
 rpg pg_source pg 1k
 
+* MARGIN MODE
+* 0 reads normally, 1 raises VREF, 2 lowers it.
+vmargin margin_source 0 {margin_mode > 0 ? vddd : 0}
+rmargin margin_source margin 1k
+vmargin_high margin_high_source 0 {margin_mode == 1 ? vddd : 0}
+rmargin_high margin_high_source margin_high 1k
+
 * CONTROLLER
-xctrl vddd 0 clk pg q_ri q_rb bias_en settle code0 code1 code2 code3 over sample rst_b fire
+xctrl vddd 0 clk pg q_ri q_rb margin margin_high bias_en settle code0 code1 code2 code3 over sample rst_b fire
 + load shift_en clr_b sen valid cal_fail lomtrim_ctrl_a
 
 * OUTPUT LOADS

@@ -14,7 +14,9 @@ vlogic_pg logic_pg_src 0 0
 rlogic_pg logic_pg_src logic_pg 1k
 rlogic_q_ri logic_q_ri 0 1.5k
 rlogic_q_rb logic_q_rb 0 1.5k
-xlogic logic_vdd 0 logic_clk logic_pg logic_q_ri logic_q_rb logic_bias_en logic_settle
+rlogic_margin logic_margin 0 1k
+rlogic_margin_high logic_margin_high 0 1k
+xlogic logic_vdd 0 logic_clk logic_pg logic_q_ri logic_q_rb logic_margin logic_margin_high logic_bias_en logic_settle
 + logic_code0 logic_code1 logic_code2 logic_code3 logic_over logic_sample logic_rst_b logic_fire
 + logic_load logic_shift_en logic_clr_b logic_sen logic_valid logic_cal_fail lomtrim_ctrl
 .endif

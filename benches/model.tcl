@@ -59,11 +59,44 @@ proc simulate {name body {models ""}} {
     return $log
 }
 
+# A deck started in the background, and its end: the whole-circuit calibrations run beside the
+# block simulations, each ngspice on one thread.
+proc launch {name body} {
+    global header netlist
+    set title [lindex [split $body \n] 0]
+    set rest [join [lrange [split $body \n] 1 end] \n]
+    fileutil::writeFile $name.sp "$title\n.include $header\n.include $netlist\n$rest\n"
+    return [open "|ngspice -b $name.sp >$name.log 2>@1" w]
+}
+
+proc finish {name channel} {
+    if {[catch {close $channel} message]} {
+        fail "$name: ngspice failed ($message), see $name.log"
+    }
+    set log [fileutil::cat $name.log]
+    if {[regexp -line {^(Error|.*simulation\(s\) aborted|.*Simulation interrupted).*$} $log error]} {
+        fail "$name: $error"
+    }
+    return $log
+}
+
 proc figure {log name} {
     if {![regexp -line "^$name\\s*=\\s*(\\S+)\\s*\$" $log -> value] || ![string is double -strict $value]} {
         return ""
     }
     return $value
+}
+
+# TRANSISTORS
+# The whole circuit calibrates and reads in each margin mode (0 normal, 1 raised, 2 lowered).
+set modes {0 1 2}
+set calibration_deck [inline $root/benches/window.sp]
+foreach mode $modes {
+    set deck $calibration_deck
+    if {![regsub -line {^(\.param .*)margin_mode=0} $deck "\\1margin_mode=$mode" deck]} {
+        fail "calibration: no margin_mode parameter in the deck"
+    }
+    set calibration($mode) [launch calibration_$mode $deck]
 }
 
 set parameters "vdd 0 $vdd\n"
@@ -167,13 +200,19 @@ set sources [list $root/rtl/lomtrim_ctrl.sv $root/model/lomtrim_core_model.sv \
 if {[catch {exec iverilog -g2012 -s read_tb -o read_tb.vvp {*}$sources 2>@1} message]} {
     fail "iverilog: $message"
 }
-if {[catch {exec vvp -n read_tb.vvp +params=$run/model_parameters.txt > model.log 2>@1} message]} {
-    fail "vvp: $message"
+foreach mode $modes {
+    if {[catch {exec vvp -n read_tb.vvp +params=$run/model_parameters.txt +margin_mode=$mode \
+            > model_$mode.log 2>@1} message]} {
+        fail "vvp, margin mode $mode: $message"
+    }
+    set model_logs($mode) [fileutil::cat model_$mode.log]
 }
-set model [fileutil::cat model.log]
+set model $model_logs(0)
 
-# TRANSISTORS
-set transistors [simulate calibration [inline $root/benches/window.sp]]
+foreach mode $modes {
+    set calibration_logs($mode) [finish calibration_$mode $calibration($mode)]
+}
+set transistors $calibration_logs(0)
 
 # FIGURES
 foreach name {c_ri c_rb vref_code window_mv} {
@@ -203,3 +242,18 @@ puts "transistor_window_mv = $transistor_figure(window_mv)"
 puts "offset_mean_mv = $offset_mean"
 puts "offset_sigma_mv = [format %.3f $offset_sigma]"
 puts "code_error = [expr {abs(int($model_figure(vref_code)) - int($transistor_figure(vref_code)))}]"
+
+# MARGIN MODES
+set mode_error 0
+foreach mode $modes name {normal high low} {
+    set model_code [figure $model_logs($mode) vref_code]
+    set transistor_code [figure $calibration_logs($mode) vref_code]
+    if {$model_code eq "" || $transistor_code eq ""} {
+        fail "no read code from the model or the transistors in margin mode $mode"
+    }
+    set error [expr {abs(int($model_code) - int($transistor_code))}]
+    if {$error > $mode_error} {set mode_error $error}
+    puts "vref_code_$name = [expr {int($model_code)}]"
+    puts "transistor_vref_code_$name = [expr {int($transistor_code)}]"
+}
+puts "mode_code_error = $mode_error"

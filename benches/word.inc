@@ -7,8 +7,10 @@ save v(xdut.sample) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xd
 save v(xdut.xcore.vref) v(fuse0) v(fuse1) v(fuse2) v(fuse3) v(fuse4) v(fuse5) v(fuse6) v(fuse7) v(vssa)
 save v(xdut.xcore.q0) v(xdut.xcore.q1) v(xdut.xcore.q2) v(xdut.xcore.q3) v(xdut.xcore.q4)
 + v(xdut.xcore.q5) v(xdut.xcore.q6) v(xdut.xcore.q7)
-save v(xdut.xcore.t1) v(xdut.xcore.t2) v(xdut.xcore.t3) v(xdut.xcore.t4) v(xdut.xcore.t5)
-+ v(xdut.xcore.t6) v(xdut.xcore.t7) v(xdut.xcore.t8) v(xdut.xcore.t9)
+save v(xdut.xcore.t0) v(xdut.xcore.t1) v(xdut.xcore.t2) v(xdut.xcore.t3) v(xdut.xcore.t4)
++ v(xdut.xcore.t5) v(xdut.xcore.t6) v(xdut.xcore.t7) v(xdut.xcore.t8) v(xdut.xcore.t9)
++ v(xdut.xcore.t10) v(xdut.xcore.t11) v(xdut.xcore.t12) v(xdut.xcore.t13) v(xdut.xcore.t14)
++ v(xdut.xcore.t15)
 
 * TIME STEP
 * The bridges make ngspice cut trtol from 7 to 1 for the whole circuit. Restore the analog
@@ -69,6 +71,15 @@ meas tran f4 find v(fuse4) at=$&t_read
 meas tran f5 find v(fuse5) at=$&t_read
 meas tran f6 find v(fuse6) at=$&t_read
 meas tran f7 find v(fuse7) at=$&t_read
+let counted = vector(8)
+let counted[0] = spread0
+let counted[1] = spread1
+let counted[2] = spread2
+let counted[3] = spread3
+let counted[4] = spread4
+let counted[5] = spread5
+let counted[6] = spread6
+let counted[7] = spread7
 let nodes = vector(8)
 let nodes[0] = f0
 let nodes[1] = f1
@@ -82,7 +93,7 @@ let window = 1
 let k = 0
 while k lt 8
   let margin = (2*expected[k] - 1)*(nodes[k] - vref_read)
-  if margin lt window
+  if counted[k] and (margin lt window)
     let window = margin
   end
   let k = k + 1
@@ -92,7 +103,7 @@ print c_ri c_rb vref_code window_mv
 
 * ONE-CODE SLIP
 * The same nodes against the settled tap one code above the read code, where a calibration that
-* slipped by one code would put vref. The read code is at most 7 (c_rb at most 15).
+* slipped by one code would put vref. The read code is at most 10 (margin-high at c_rb 15).
 let above = vref_code + 1
 set tap_above = xdut.xcore.t$&above
 meas tran tap_slip find v($tap_above) at=$&t_read
@@ -100,7 +111,7 @@ let slip = 1
 let k = 0
 while k lt 8
   let margin = (2*expected[k] - 1)*(nodes[k] - tap_slip)
-  if margin lt slip
+  if counted[k] and (margin lt slip)
     let slip = margin
   end
   let k = k + 1

@@ -48,7 +48,16 @@ set_output_delay {*}$outside -clock_fall -min 0 -add_delay $data_outputs
 
 # POWER-GOOD
 # pg is asynchronous and clears every flop. Its release is taken by the two-flop synchroniser,
-# and every other flop sees its reset value at D until pg_sync rises, so no path from pg needs
-# a recovery, removal or data check. Its arrival is there only so that every input has one.
+# and every other flop but the first of the margin synchroniser sees its reset value at D until
+# pg_sync rises, so no path from pg needs a recovery, removal or data check. Its arrival is there
+# only so that every input has one.
 set_input_delay {*}$outside 0 [get_ports pg]
 set_false_path -from [get_ports pg]
+
+# MARGIN MODE
+# margin and margin_high are static pins of the logic domain. A two-flop synchroniser takes them
+# while the sequence waits for power-good, and the mode register holds them from then on, so no
+# path from them is timed. The first synchroniser flop is released by pg like pg_meta.
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {margin margin_high}]
+set_input_delay {*}$outside 0 [get_ports {margin margin_high}]
+set_false_path -from [get_ports {margin margin_high}]

@@ -17,3 +17,4 @@ $(BUILD_DIR)/logic_tb.vvp: $(SOURCES)
 logic: $(BUILD_DIR)/logic_tb.vvp
 	@vvp -n $< +cases=../tests/cases > $(BUILD_DIR)/logic.log || { cat $(BUILD_DIR)/logic.log >&2; exit 1; }
 	@grep -E '^failures = [0-9]+$$' $(BUILD_DIR)/logic.log || { cat $(BUILD_DIR)/logic.log >&2; exit 1; }
+	@grep -E '^mode_failures = [0-9]+$$' $(BUILD_DIR)/logic.log || { cat $(BUILD_DIR)/logic.log >&2; exit 1; }

@@ -21,9 +21,11 @@ module logic_tb;
     // CHIP
     logic clk = 1'b0;
     logic pg = 1'b0;
+    logic margin = 1'b0;
+    logic margin_high = 1'b0;
     logic sout, sen, valid, cal_fail;
 
-    lomtrim_chip chip (.clk, .pg, .sout, .sen, .valid, .cal_fail);
+    lomtrim_chip chip (.clk, .pg, .margin, .margin_high, .sout, .sen, .valid, .cal_fail);
 
     // CLOCK
     // Toggles on a fixed 10 ns grid and skips its toggles while held, so a stopped clock
@@ -34,18 +36,34 @@ module logic_tb;
 
     // FAILURE COUNT
     int    failures = 0;
+    int    mode_failures = 0;         // of the cases that set a margin mode
     int    checks = 0;
     int    cases = 0;
     int    case_failures;
     string case_name;
+    bit    mode_case = 1'b0;
 
     task automatic check(input bit ok, input string message);
         checks++;
         if (!ok) begin
             failures++;
+            if (mode_case) mode_failures++;
             case_failures++;
             $display("FAIL at %0.1f ns, %s: %s", $realtime, case_name, message);
         end
+    endtask
+
+    // MARGIN MODE
+    // 0 normal, 1 VREF raised, 2 VREF lowered. The pins are set before pg rises.
+    localparam int NORMAL = 0;
+    localparam int RAISED = 1;
+    localparam int LOWERED = 2;
+    string mode_names [3] = '{"normal", "margin-high", "margin-low"};
+    int    mode = NORMAL;            // of the read under way, as set at power-up
+
+    task automatic set_mode_pins(input int pins);
+        margin = pins != NORMAL;
+        margin_high = pins == RAISED;
     endtask
 
     task automatic open_case(input string name);
@@ -161,11 +179,21 @@ module logic_tb;
         return node[k] > sampled[tap] + chip.core.offset[k];
     endfunction
 
+    // Read code of each mode: the mid code, moved by (span - 1) / 4 codes and at least one in
+    // a margin mode, and the mid code alone where the window is short.
+    function automatic int read_code_of(input int ri, input int rb, input int read_mode);
+        int mid = (ri + rb) / 2;
+        int span = rb - ri;
+        int step = span < 5 ? 1 : (span - 1) / 4;
+        if (read_mode == NORMAL || span < 2) return mid;
+        return read_mode == RAISED ? mid + step : mid - step;
+    endfunction
+
     task automatic predict();
         for (int k = 0; k < SLICES; k++) node[k] = chip.core.fuse_node(chip.core.r_fuse[k], 1'b0);
         expect_ri = search_result(node[RI], chip.core.offset[RI]);
         expect_rb = search_result(node[RB], chip.core.offset[RB]);
-        expect_read = (expect_ri + expect_rb) / 2;
+        expect_read = read_code_of(expect_ri, expect_rb, mode);
         expect_over = decides_high(RB, OVERRANGE_TAP);
         if (late_slice >= 0) node[late_slice] = chip.core.fuse_node(late_fuse, 1'b0);
         for (int k = 0; k < SLICES; k++) expect_word[k] = decides_high(k, expect_read);
@@ -184,6 +212,7 @@ module logic_tb;
     task automatic start_read(input string name);
         open_case(name);
         pg = 1'b0;
+        set_mode_pins(mode);
         repeat (3) @(posedge clk);
         clear_record();
         predict();
@@ -428,6 +457,74 @@ module logic_tb;
         run_read({corner, " rb under overrange"}, 1'b0, 1'b0);
     endtask
 
+    // MARGIN MODES
+    // Each margin mode reads the patterns, the spread ends and the offset cases of the normal
+    // read, and the closest replica codes. A weak blown fuse halfway between the normal and the
+    // raised threshold (slice 2) and a damaged intact one halfway between the lowered and the
+    // normal threshold (slice 5) are then read in every mode.
+    task automatic margin_cases(input string corner);
+        int    c_ri, c_rb;
+        string name;
+
+        load_corner(corner);
+        mode_case = 1'b1;
+        for (int m = RAISED; m <= LOWERED; m++) begin
+            mode = m;
+            name = {corner, " ", mode_names[m]};
+            set_pattern();
+            run_read({name, " test pattern"}, 1'b0, 1'b1);
+            set_inverse();
+            run_read({name, " inverse pattern"}, 1'b0, 1'b1);
+            for (int n = 0; n < 4; n++) begin
+                set_spread(n);
+                run_read($sformatf("%s spread ends, word %0d", name, n), 1'b0, 1'b1);
+            end
+            set_pattern();
+            set_offsets(3.0, -3.0);
+            run_read({name, " offsets data +3, replicas -3 sigma"}, 1'b0, 1'b1);
+            set_offsets(-3.0, 3.0);
+            run_read({name, " offsets data -3, replicas +3 sigma"}, 1'b0, 1'b1);
+
+            // Codes 0 and 2 read at code 2 raised and 0 lowered, which leaves rb above and ri
+            // under VREF. Codes one apart fail the part and read at the mid code.
+            set_pattern();
+            chip.core.r_fuse[RB] = fuse_at(between_taps(2));
+            run_read({name, " codes 0 and 2"}, 1'b0, 1'b0);
+            set_pattern();
+            chip.core.r_fuse[RI] = fuse_at(between_taps(3));
+            chip.core.r_fuse[RB] = fuse_at(between_taps(4));
+            run_read({name, " codes one apart"}, 1'b1, 1'b0);
+        end
+
+        set_pattern();
+        c_ri = search_result(chip.core.fuse_node(r_intact, 1'b0), chip.core.offset[RI]);
+        c_rb = search_result(chip.core.fuse_node(r_blown, 1'b0), chip.core.offset[RB]);
+        for (int m = NORMAL; m <= LOWERED; m++) begin
+            mode = m;
+            set_pattern();
+            chip.core.r_fuse[2] = fuse_at(0.5 * (sampled[read_code_of(c_ri, c_rb, NORMAL)]
+                                                 + sampled[read_code_of(c_ri, c_rb, RAISED)]));
+            chip.core.r_fuse[5] = fuse_at(0.5 * (sampled[read_code_of(c_ri, c_rb, LOWERED)]
+                                                 + sampled[read_code_of(c_ri, c_rb, NORMAL)]));
+            intended[2] = m != RAISED;
+            intended[5] = m == LOWERED;
+            run_read({corner, " ", mode_names[m], " weak blown and damaged intact fuses"}, 1'b0, 1'b1);
+        end
+        mode = NORMAL;
+        mode_case = 1'b0;
+    endtask
+
+    // A change of the pins while pg is high leaves the read in the mode taken at power-up.
+    task automatic change_mode(input int from, input int to, input int edges_after,
+                               input string point);
+        mode = from;
+        set_pattern();
+        start_read($sformatf("%s read, pins to %s at %s", mode_names[from], mode_names[to], point));
+        repeat (edges_after) @(posedge clk);
+        #4 set_mode_pins(to);
+        finish_read(1'b0, 1'b1);
+    endtask
+
     // POWER-GOOD FALL
     // Every output of the chip and of the controller must be low 1 ns after pg falls and stay
     // low while pg is low.
@@ -523,12 +620,16 @@ module logic_tb;
     int    drop_edges [8] = '{4, 14, 37, 54, 59, 61, 66, 76};
     string drop_points [8] = '{"settle", "ri search", "rb search", "overrange decision",
                                "read decision", "load", "mid-shift", "after valid"};
+    int    mode_drop_edges [4] = '{1, 4, 6, 7};       // of drop_edges
+    int    change_edges [4] = '{4, 37, 54, 66};
+    string change_points [4] = '{"settle", "rb search", "read decision", "mid-shift"};
 
     initial begin
         if (!$value$plusargs("cases=%s", cases_dir)) cases_dir = "../tests/cases";
         repeat (2) @(posedge clk);
 
         foreach (corners[n]) corner_cases(corners[n]);
+        foreach (corners[n]) margin_cases(corners[n]);
 
         // Drops and stops use the typical corner's parameters. A delay of 4 ns falls in the
         // clk-high half, 14 ns in the clk-low half.
@@ -540,6 +641,25 @@ module logic_tb;
         drop_pg("after valid, rb open", 76, 4.0, 1'b1);
         drop_pg("after valid, rb open", 76, 14.0, 1'b1);
 
+        // Mode changes with pg high, and pg falls in each margin mode followed by a read in it.
+        mode_case = 1'b1;
+        foreach (change_edges[i]) begin
+            change_mode(NORMAL, RAISED, change_edges[i], change_points[i]);
+            change_mode(RAISED, LOWERED, change_edges[i], change_points[i]);
+            change_mode(LOWERED, NORMAL, change_edges[i], change_points[i]);
+        end
+        for (int m = RAISED; m <= LOWERED; m++) begin
+            mode = m;
+            foreach (mode_drop_edges[i]) begin
+                drop_pg({mode_names[m], ", ", drop_points[mode_drop_edges[i]]},
+                        drop_edges[mode_drop_edges[i]], 4.0, 1'b0);
+                drop_pg({mode_names[m], ", ", drop_points[mode_drop_edges[i]]},
+                        drop_edges[mode_drop_edges[i]], 14.0, 1'b0);
+            end
+        end
+        mode = NORMAL;
+        mode_case = 1'b0;
+
         for (int point = 0; point < 3; point++) begin
             stop_clock(point, 1'b0);
             stop_clock(point, 1'b1);
@@ -549,6 +669,7 @@ module logic_tb;
         $display("cases = %0d", cases);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
+        $display("mode_failures = %0d", mode_failures);
         $finish(0);
     end
 

@@ -6,6 +6,8 @@
 module lomtrim_chip (
     input  wire  clk,
     input  wire  pg,
+    input  wire  margin,
+    input  wire  margin_high,
     output logic sout,
     output logic sen,
     output logic valid,
@@ -17,7 +19,7 @@ module lomtrim_chip (
     logic [3:0] code;
 
     lomtrim_ctrl controller (
-        .clk, .pg, .q_ri, .q_rb, .bias_en, .settle, .code, .over, .sample,
+        .clk, .pg, .q_ri, .q_rb, .margin, .margin_high, .bias_en, .settle, .code, .over, .sample,
         .rst_b, .fire, .load, .shift_en, .clr_b, .sen, .valid, .cal_fail
     );
 

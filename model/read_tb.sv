@@ -9,9 +9,11 @@ module read_tb;
 
     logic clk = 1'b0;
     logic pg = 1'b0;
+    logic margin = 1'b0;
+    logic margin_high = 1'b0;
     logic sout, sen, valid, cal_fail;
 
-    lomtrim_chip chip (.clk, .pg, .sout, .sen, .valid, .cal_fail);
+    lomtrim_chip chip (.clk, .pg, .margin, .margin_high, .sout, .sen, .valid, .cal_fail);
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -45,10 +47,15 @@ module read_tb;
         string   path;
         realtime t_pg, t_valid;
         int      errors;
-        real     window, margin;
+        real     window, distance;
         logic [9:0] expected;
+        int      mode = 0;                 // 0 normal, 1 raised, 2 lowered
 
         if (!$value$plusargs("params=%s", path)) $fatal(1, "no +params");
+        if ($value$plusargs("margin_mode=%d", mode)) ;
+        if (mode < 0 || mode > 2) $fatal(1, "no margin mode %0d", mode);
+        margin = mode != 0;
+        margin_high = mode == 1;
         chip.core.read_parameters(path);
         if ($value$plusargs("ripple_pp=%g", chip.core.ripple_pp)) ;
         if ($value$plusargs("ripple_phase=%g", chip.core.ripple_phase)) ;
@@ -70,8 +77,8 @@ module read_tb;
 
         window = 1.0;
         for (int k = 0; k < 8; k++) begin
-            margin = (expected[k] ? 1.0 : -1.0) * (read_fuse[k] - read_vref);
-            if (margin < window) window = margin;
+            distance = (expected[k] ? 1.0 : -1.0) * (read_fuse[k] - read_vref);
+            if (distance < window) window = distance;
         end
 
         $display("c_ri = %0d", chip.controller.ri_code);

@@ -9,9 +9,11 @@ module yield_tb;
 
     logic clk = 1'b0;
     logic pg = 1'b0;
+    logic margin = 1'b0;                // normal reads
+    logic margin_high = 1'b0;
     logic sout, sen, valid, cal_fail;
 
-    lomtrim_chip chip (.clk, .pg, .sout, .sen, .valid, .cal_fail);
+    lomtrim_chip chip (.clk, .pg, .margin, .margin_high, .sout, .sen, .valid, .cal_fail);
 
     always #(PERIOD / 2) clk = ~clk;
 

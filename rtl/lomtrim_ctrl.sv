@@ -8,6 +8,8 @@ module lomtrim_ctrl (
     input  wire        pg,        // power-good, asynchronous, low powers down
     input  wire        q_ri,      // intact replica slice
     input  wire        q_rb,      // blown replica slice
+    input  wire        margin,    // margin read, taken at power-up
+    input  wire        margin_high, // margin read raises VREF, else lowers it
     output logic       bias_en,
     output logic       settle,
     output logic [3:0] code,
@@ -44,7 +46,7 @@ module lomtrim_ctrl (
     localparam logic [3:0] TRIAL_MSB     = 4'b1000;
 
     // POWER-GOOD SYNCHRONISER
-    // Every flop is cleared by pg itself. Apart from pg_meta, each one sees its
+    // Every flop is cleared by pg itself. Apart from pg_meta and mode_pins, each one sees its
     // reset value at D until pg_sync rises (q_ri and q_rb are 0 while the slices
     // are off), so the asynchronous release of pg cannot upset it.
     logic pg_meta, pg_sync;
@@ -75,6 +77,27 @@ module lomtrim_ctrl (
             step <= 7'd0;
         else
             step <= step_next;
+
+    // MARGIN MODE
+    // The pins pass a two-flop synchroniser while the sequence waits in step 0, and the
+    // mode is held from step 1 until pg falls, so a change while pg is high waits for the
+    // next power-up. mode_pins may resolve late when pg is released next to an edge, and
+    // is read two edges later.
+    logic [1:0] mode_pins, mode_seen;
+    logic       margin_read, margin_raise;
+
+    always_ff @(posedge clk or negedge pg)
+        if (!pg) begin
+            mode_pins    <= 2'b00;
+            mode_seen    <= 2'b00;
+            margin_read  <= 1'b0;
+            margin_raise <= 1'b0;
+        end else begin
+            mode_pins <= {margin, margin_high};
+            mode_seen <= mode_pins;
+            if (step == 7'd0)
+                {margin_read, margin_raise} <= mode_seen;
+        end
 
     // DECISION PHASE AND INDEX
     // Rising-edge flops decode the step they enter, falling-edge flops the
@@ -154,10 +177,36 @@ module lomtrim_ctrl (
     logic       decided;
     logic [3:0] resolved;
     logic [4:0] code_sum;
+    logic       window_short;
+
+    assign window_short = {1'b0, rb_code} < {1'b0, ri_code} + 5'd2;
 
     assign decided  = index_next <= FIRST_RB ? q_ri_seen : q_rb_seen;
     assign resolved = decided ? code : code & ~mask;
     assign code_sum = {1'b0, ri_code} + {1'b0, rb_code};
+
+    // READ CODE
+    // A margin read moves VREF from the mid code by (span - 1) / 4 codes, at least one,
+    // where span is rb_code - ri_code, the blown replica's level in tap pitches. Raised, it
+    // stays under 0.75 of that level, the low end of the blown spread, by at least 0.375
+    // pitch for every c_rb from 5 to 15 wherever rb lies within its code. It moves 40 mV or
+    // more at the three corners (two codes of 37.5 mV at tt, three at slow, one of 41.25 mV
+    // at fast), so a fuse between two thresholds can lie 20 mV from both. Lowered, it moves
+    // by the same codes and stays at or above c_ri. A window under two codes sets cal_fail
+    // and reads at the mid code.
+    logic [3:0] mid_code, span, margin_step, read_code;
+
+    assign mid_code    = code_sum[4:1];
+    assign span        = rb_code - ri_code;
+    assign margin_step = span < 4'd5 ? 4'd1 : (span - 4'd1) >> 2;
+
+    always_comb
+        if (!margin_read || window_short)
+            read_code = mid_code;
+        else if (margin_raise)
+            read_code = mid_code + margin_step;
+        else
+            read_code = mid_code - margin_step;
 
     always_ff @(posedge clk or negedge pg)
         if (!pg) begin
@@ -183,7 +232,7 @@ module lomtrim_ctrl (
                     over    <= 1'b1;
                 end
                 READ: begin
-                    code <= code_sum[4:1];
+                    code <= read_code;
                     over <= 1'b0;
                 end
                 default: begin
@@ -196,9 +245,6 @@ module lomtrim_ctrl (
         end
 
     // CALIBRATION CHECK
-    logic window_short;
-
-    assign window_short = {1'b0, rb_code} < {1'b0, ri_code} + 5'd2;
 
     always_ff @(posedge clk or negedge pg)
         if (!pg)

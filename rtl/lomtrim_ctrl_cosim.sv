@@ -4,17 +4,17 @@
 `default_nettype none
 
 module lomtrim_ctrl_cosim (
-    input  wire [3:0]  digital_in,   // clk pg q_ri q_rb
+    input  wire [5:0]  digital_in,   // clk pg q_ri q_rb margin margin_high
     output wire [15:0] digital_out   // in the port order of lomtrim_ctrl_a
 );
 
     // The shim maps the first node of each d_cosim list to the vector's MSB.
-    wire       clk, pg_in, pg, q_ri, q_rb;
+    wire       clk, pg_in, pg, q_ri, q_rb, margin, margin_high;
     wire       bias_en, settle, over, sample, rst_b, fire;
     wire       load, shift_en, clr_b, sen, valid, cal_fail;
     wire [3:0] code;
 
-    assign {clk, pg_in, q_ri, q_rb} = digital_in;
+    assign {clk, pg_in, q_ri, q_rb, margin, margin_high} = digital_in;
 
     // The shim sets the inputs to 0 before any process runs, so a pg held low
     // from the start would clear nothing until a clock edge, and never with
@@ -31,6 +31,8 @@ module lomtrim_ctrl_cosim (
         .pg       (pg),
         .q_ri     (q_ri),
         .q_rb     (q_rb),
+        .margin   (margin),
+        .margin_high (margin_high),
         .bias_en  (bias_en),
         .settle   (settle),
         .code     (code),

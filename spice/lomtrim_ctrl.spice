@@ -1,4 +1,4 @@
-.subckt lomtrim_ctrl_a vddd vssd clk pg q_ri q_rb bias_en settle code0 code1 code2 code3
+.subckt lomtrim_ctrl_a vddd vssd clk pg q_ri q_rb margin margin_high bias_en settle code0 code1 code2 code3
 + over sample rst_b fire load shift_en clr_b sen valid cal_fail
 
 * INPUT PINS
@@ -6,15 +6,17 @@ cclk clk vssd 3f
 cpg pg vssd 3f
 cq_ri q_ri vssd 3f
 cq_rb q_rb vssd 3f
+cmargin margin vssd 3f
+cmargin_high margin_high vssd 3f
 
-abridge_in [%vd(clk vssd) %vd(pg vssd) %vd(q_ri vssd) %vd(q_rb vssd)]
-+ [d_clk d_pg d_q_ri d_q_rb] lomtrim_ctrl_in
+abridge_in [%vd(clk vssd) %vd(pg vssd) %vd(q_ri vssd) %vd(q_rb vssd) %vd(margin vssd)
++ %vd(margin_high vssd)] [d_clk d_pg d_q_ri d_q_rb d_margin d_margin_high] lomtrim_ctrl_in
 .model lomtrim_ctrl_in adc_bridge in_low={vddd/2} in_high={vddd/2}
 + rise_delay=20p fall_delay=20p
 
 * LOGIC
 * The delay stands for the clock-to-output time of the synthesised flops.
-acontroller [d_clk d_pg d_q_ri d_q_rb]
+acontroller [d_clk d_pg d_q_ri d_q_rb d_margin d_margin_high]
 + [d_bias_en d_settle d_code0 d_code1 d_code2 d_code3 d_over d_sample d_rst_b d_fire
 + d_load d_shift_en d_clr_b d_sen d_valid d_cal_fail] lomtrim_ctrl_logic
 .model lomtrim_ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/lomtrim_ctrl.vvp"] delay=300p

@@ -15,12 +15,14 @@ module ctrl_tb;
     logic       pg;
     logic       q_ri = 1'b0;
     logic       q_rb = 1'b0;
+    logic       margin = 1'b0;
+    logic       margin_high = 1'b0;
     logic       bias_en, settle, over, sample, rst_b, fire;
     logic       load, shift_en, clr_b, sen, valid, cal_fail;
     logic [3:0] code;
 
     lomtrim_ctrl dut (
-        .clk, .pg, .q_ri, .q_rb, .bias_en, .settle, .code, .over, .sample,
+        .clk, .pg, .q_ri, .q_rb, .margin, .margin_high, .bias_en, .settle, .code, .over, .sample,
         .rst_b, .fire, .load, .shift_en, .clr_b, .sen, .valid, .cal_fail
     );
 
@@ -191,8 +193,8 @@ module ctrl_tb;
 
     // ONE READ
     task automatic run_read(input string name, input real supply, input real ri, input real rb,
-                            input int expected_ri, input int expected_rb, input bit expected_fail,
-                            input real pg_delay);
+                            input int expected_ri, input int expected_rb, input int expected_read,
+                            input bit expected_fail, input real pg_delay);
         logic [3:0] found_ri, found_rb, expected_trial;
         int cycles;
 
@@ -242,7 +244,7 @@ module ctrl_tb;
         if (found_ri != expected_ri) fail($sformatf("%s: c_ri %0d, expected %0d", name, found_ri, expected_ri));
         if (found_rb != expected_rb) fail($sformatf("%s: c_rb %0d, expected %0d", name, found_rb, expected_rb));
         if (trial_over[8] !== 1'b1) fail($sformatf("%s: no overrange decision", name));
-        if (trial[9] !== 4'((expected_ri + expected_rb) / 2) || trial_over[9] !== 1'b0)
+        if (trial[9] !== 4'(expected_read) || trial_over[9] !== 1'b0)
             fail($sformatf("%s: read code %0d", name, trial[9]));
 
         // Final state
@@ -291,26 +293,45 @@ module ctrl_tb;
         #1;
         if (!powered_down()) fail("outputs not powered down with pg low");
 
-        run_read("typical", 1.2, 0.004, 0.4, 0, 10, 1'b0, 1.0);
-        run_read("slow", 1.08, 0.003, 0.582, 0, 15, 1'b0, 9.5);
-        run_read("fast", 1.32, 0.005, 0.25, 0, 5, 1'b0, 12.0);
-        run_read("ri above first taps", 1.2, 0.06, 0.4, 1, 10, 1'b0, 19.5);
-        run_read("rb above tap 15", 1.2, 0.004, 0.7, 0, 15, 1'b0, 5.0);
-        run_read("two codes apart", 1.2, 0.004, 0.1, 0, 2, 1'b0, 3.0);
-        run_read("one code apart", 1.2, 0.004, 0.07, 0, 1, 1'b1, 3.0);
-        run_read("rb open", 1.2, 0.004, 1.2, 0, 15, 1'b1, 7.0);
-        run_read("rb overrange", 1.2, 0.004, 0.95, 0, 15, 1'b1, 7.0);
-        run_read("rb shorted", 1.2, 0.004, 0.0, 0, 0, 1'b1, 7.0);
-        run_read("ri open", 1.2, 1.2, 0.4, 15, 10, 1'b1, 7.0);
+        run_read("typical", 1.2, 0.004, 0.4, 0, 10, 5, 1'b0, 1.0);
+        run_read("slow", 1.08, 0.003, 0.582, 0, 15, 7, 1'b0, 9.5);
+        run_read("fast", 1.32, 0.005, 0.25, 0, 5, 2, 1'b0, 12.0);
+        run_read("ri above first taps", 1.2, 0.06, 0.4, 1, 10, 5, 1'b0, 19.5);
+        run_read("rb above tap 15", 1.2, 0.004, 0.7, 0, 15, 7, 1'b0, 5.0);
+        run_read("two codes apart", 1.2, 0.004, 0.1, 0, 2, 1, 1'b0, 3.0);
+        run_read("one code apart", 1.2, 0.004, 0.07, 0, 1, 0, 1'b1, 3.0);
+        run_read("rb open", 1.2, 0.004, 1.2, 0, 15, 7, 1'b1, 7.0);
+        run_read("rb overrange", 1.2, 0.004, 0.95, 0, 15, 7, 1'b1, 7.0);
+        run_read("rb shorted", 1.2, 0.004, 0.0, 0, 0, 0, 1'b1, 7.0);
+        run_read("ri open", 1.2, 1.2, 0.4, 15, 10, 12, 1'b1, 7.0);
         late_fault = 1;
-        run_read("ri opens before read", 1.2, 0.004, 0.4, 0, 10, 1'b1, 7.0);
+        run_read("ri opens before read", 1.2, 0.004, 0.4, 0, 10, 5, 1'b1, 7.0);
         late_fault = 2;
-        run_read("rb shorts before read", 1.2, 0.004, 0.4, 0, 10, 1'b1, 7.0);
+        run_read("rb shorts before read", 1.2, 0.004, 0.4, 0, 10, 5, 1'b1, 7.0);
         late_fault = 0;
 
         foreach (drop_edges[i])
             drop_pg(drop_edges[i], i % 2 ? 14.0 : 4.0);
-        run_read("after pg falls", 1.2, 0.004, 0.4, 0, 10, 1'b0, 1.0);
+        run_read("after pg falls", 1.2, 0.004, 0.4, 0, 10, 5, 1'b0, 1.0);
+
+        // MARGIN MODES
+        // Raised and lowered by (span - 1) / 4 codes, at least one, from the mid code.
+        margin = 1'b1;
+        margin_high = 1'b1;
+        run_read("typical, margin-high", 1.2, 0.004, 0.4, 0, 10, 7, 1'b0, 1.0);
+        run_read("slow, margin-high", 1.08, 0.003, 0.582, 0, 15, 10, 1'b0, 9.5);
+        run_read("fast, margin-high", 1.32, 0.005, 0.25, 0, 5, 3, 1'b0, 12.0);
+        run_read("ri above first taps, margin-high", 1.2, 0.06, 0.4, 1, 10, 7, 1'b0, 19.5);
+        run_read("two codes apart, margin-high", 1.2, 0.004, 0.1, 0, 2, 2, 1'b0, 3.0);
+        run_read("one code apart, margin-high", 1.2, 0.004, 0.07, 0, 1, 0, 1'b1, 3.0);
+        margin_high = 1'b0;
+        run_read("typical, margin-low", 1.2, 0.004, 0.4, 0, 10, 3, 1'b0, 1.0);
+        run_read("slow, margin-low", 1.08, 0.003, 0.582, 0, 15, 4, 1'b0, 9.5);
+        run_read("fast, margin-low", 1.32, 0.005, 0.25, 0, 5, 1, 1'b0, 12.0);
+        run_read("ri above first taps, margin-low", 1.2, 0.06, 0.4, 1, 10, 3, 1'b0, 19.5);
+        run_read("two codes apart, margin-low", 1.2, 0.004, 0.1, 0, 2, 0, 1'b0, 3.0);
+        run_read("one code apart, margin-low", 1.2, 0.004, 0.07, 0, 1, 0, 1'b1, 3.0);
+        margin = 1'b0;
 
         $display("failures = %0d", failures);
         $finish(0);

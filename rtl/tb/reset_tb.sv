@@ -10,12 +10,14 @@ module reset_tb;
     logic       pg;           // unknown until the supply comes up
     logic       q_ri = 1'b0;
     logic       q_rb;
+    logic       margin = 1'b0;
+    logic       margin_high = 1'b1;
     logic       bias_en, settle, over, sample, rst_b, fire;
     logic       load, shift_en, clr_b, sen, valid, cal_fail;
     logic [3:0] code;
 
     lomtrim_ctrl dut (
-        .clk, .pg, .q_ri, .q_rb, .bias_en, .settle, .code, .over, .sample,
+        .clk, .pg, .q_ri, .q_rb, .margin, .margin_high, .bias_en, .settle, .code, .over, .sample,
         .rst_b, .fire, .load, .shift_en, .clr_b, .sen, .valid, .cal_fail
     );
 
@@ -61,6 +63,8 @@ module reset_tb;
         #0.1 check("as pg fell after valid");
         check_edges(6, "after pg fell");
 
+        // The second power-up reads in margin-high.
+        margin = 1'b1;
         #2 pg = 1'b1;
         check_edges(71, "after pg rose again");
         #13 pg = 1'b0;
