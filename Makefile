@@ -101,8 +101,9 @@ read: all
 
 # LONGER SWEEPS
 # Outside CI. Each prints its rows and leaves spec/values.csv in its folder; a missed row does not
-# stop the other sweep, and the target fails if either missed. Mismatch rows are left out of the
-# supply sweep; the crossings keep the offset's 30 samples.
+# stop the other sweeps, and the target fails if any missed. Mismatch rows are left out of the
+# supply sweep; the crossings keep the offset's 30 samples. The margin bench runs each mode with
+# the typical corner's fuses between the thresholds, for the thresholds and windows of each mode.
 CROSSINGS := ss_hot,ff_low,ff_cold,ss_bcs,ff_wcs,sf_cold,fs_cold,sf_hot,fs_hot
 RIPPLE_PHASES := 0,30,60,90,120,150,180,210,240,270,300,330
 
@@ -112,6 +113,8 @@ crossings: all
 	    --corner $(CROSSINGS) --out build/crossings/blocks || status=1; \
 	signoff sim signoff/lomtrim.toml window --corner fast --at vdd=1.08,1.11,1.14,1.17,1.2,1.23,1.26,1.29,1.32 \
 	    --samples 0 --out build/crossings/supply || status=1; \
+	signoff sim crossings/lomtrim_crossings.toml margin --corner $(CROSSINGS) --at margin_mode=0,1,2 \
+	    --out build/crossings/margin || status=1; \
 	exit $$status
 
 ripple-sweep: all

@@ -41,6 +41,10 @@ Pins
      - input
      - Power-good at the vddd level, asynchronous, active high. Low powers everything down and
        resets the controller
+   * - margin, margin_high
+     - input
+     - Read mode at the vddd level, taken at power-up: margin low reads normally, margin high with
+       margin_high high raises VREF (margin-high), with margin_high low lowers it (margin-low)
    * - ibias
      - input
      - 10 uA (8.5 to 11.5 uA) sunk by the chip's bias generator, which may stay on while pg is low. The pin sits at
@@ -80,7 +84,8 @@ PMOS of every slice, and then releases the strong devices so that each fuse node
 20 uA weak pair. Four decisions against the intact replica and four against the blown replica find
 ``c_ri`` and ``c_rb``, the largest codes whose taps lie below each replica's node. One more decision
 checks rb against the overrange tap at 24/32 of the supply. VREF is then set to
-``floor((c_ri + c_rb) / 2)`` and all ten slices decide together. Bias, ladder and sense devices turn
+``floor((c_ri + c_rb) / 2)``, or to a margin mode's code (see Margin modes), and all ten slices
+decide together. Bias, ladder and sense devices turn
 off, the latches hold their results, and q of every slice loads into its shift stage, so sout
 carries d0 before the first sen edge.
 
@@ -152,6 +157,192 @@ clear leave the controller active low as rst_b and clr_b). A fall of pg at any p
 takes every output low at once, and the next rise of pg starts a whole new read. A clock that
 stops holds the read where it is, and it goes on when the clock restarts (logic bench), but the
 shift chain is dynamic and must not stop while sen is high.
+
+Margin modes
+------------
+
+A production screen reads each programmed bank against a moved reference, so that a fuse that
+only just reads right is caught before it drifts. In margin-high every blown fuse must lie further
+above VREF to read 1, and in margin-low every intact fuse further below it to read 0. Both modes
+come from the same calibration on the replicas as a normal read, so their thresholds track the
+fuse material, the sense current and the supply in the same way.
+
+.. list-table::
+   :header-rows: 1
+
+   * - margin
+     - margin_high
+     - Mode
+     - Read code
+   * - 0
+     - either
+     - normal
+     - ``mid = floor((c_ri + c_rb) / 2)``
+   * - 1
+     - 1
+     - margin-high
+     - ``mid + step``
+   * - 1
+     - 0
+     - margin-low
+     - ``mid - step``
+
+Here ``step = max(1, floor((c_rb - c_ri - 1) / 4))`` codes. A replica window under two codes sets
+cal_fail and reads at ``mid`` in every mode. The read-back check of the replicas holds in every
+mode, so cal_fail also rises when a replica itself fails the moved threshold.
+
+We chose the step from the tap pitch and the spreads. ``c_rb - c_ri`` is the blown replica's level
+in tap pitches (vdda/32, 33.75 to 41.25 mV). The blown spread ends at 0.75 of the replica, and with
+this step the raised threshold stays at least 0.375 pitch under that end for every c_rb from 5 to
+15, wherever rb lies within its code. The step also moves VREF by 40 mV or more at the three
+corners (two codes of 37.5 mV at tt, three of 33.75 mV at slow, one of 41.25 mV at fast), so that
+a fuse between the normal and a margin threshold can lie 20 mV from both. The lowered threshold
+moves by the same number of codes, which keeps it at or above c_ri.
+
+The pins pass a two-flop synchroniser while the sequence waits for pg, and the mode is held from
+the third rising clk edge after pg rises until pg falls. They must be stable from the rise of pg
+to that edge. A change while pg is high takes effect at the next power-up (logic bench). No mode
+adds a cycle: valid rises 72 edges after pg in every mode, 1435 ns at 50 MHz (row
+margin_valid_time at slow on transistors).
+
+Thresholds at the three corners, from the margin bench (benches/margin.sp, extracted core, runs
+``signoff sim signoff/lomtrim.toml margin`` at each corner in the three modes, 2026-12-24). The
+threshold is the sampled VREF of the read, given as the fuse resistance whose node would sit on it
+at the corner (VREF over the weak fuse's current) and as the nominal rhigh resistance at 27 C on
+typical resistors, the terms in which the fuse spreads are stated. The windows are the smallest
+distances from VREF of the data fuses at the two ends of the blown and of the intact spread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mode
+     - Code
+     - VREF (mV)
+     - Threshold (kohm)
+     - Nominal (kohm)
+     - Window, blown (mV)
+     - Window, intact (mV)
+   * - tt
+     - normal
+     - 5
+     - 204.0
+     - 10.25
+     - 10.25
+     - 94.3
+     - 197.8
+   * - tt
+     - margin-high
+     - 7
+     - 278.0
+     - 13.97
+     - 13.97
+     - 20.3
+     - 271.9
+   * - tt
+     - margin-low
+     - 3
+     - 129.9
+     - 6.53
+     - 6.52
+     - 168.4
+     - 123.8
+   * - slow
+     - normal
+     - 7
+     - 250.3
+     - 13.06
+     - 9.00
+     - 165.5
+     - 245.0
+   * - slow
+     - margin-high
+     - 10
+     - 350.4
+     - 18.28
+     - 12.60
+     - 65.5
+     - 345.0
+   * - slow
+     - margin-low
+     - 4
+     - 150.3
+     - 7.84
+     - 5.40
+     - 265.6
+     - 144.9
+   * - fast
+     - normal
+     - 2
+     - 102.1
+     - 5.00
+     - 7.95
+     - 90.0
+     - 95.3
+   * - fast
+     - margin-high
+     - 3
+     - 142.8
+     - 6.99
+     - 11.11
+     - 49.4
+     - 136.0
+   * - fast
+     - margin-low
+     - 1
+     - 61.5
+     - 3.01
+     - 4.78
+     - 130.7
+     - 54.7
+
+In every mode at every corner the whole word read right with cal_fail low. The margin-high window
+to the blown spread's low end is 20.3 mV at tt, half of the 40 mV that the window row holds in a
+normal read. That is the cost of a two-code step at tt: one code (37.5 mV) would leave no room for a fuse
+20 mV from both thresholds.
+
+The margin bench's pattern holds both ends of both spreads, a weak blown fuse (d2) halfway between
+the normal and the raised threshold, and a damaged intact fuse (d5) halfway between the lowered
+and the normal one. Both are rhigh at a fraction of the blown replica, so that they follow the
+corner as the replica does. The thresholds move with the codes of each corner, so each corner has
+fractions of its own:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Weak blown fuse (of rb, nominal)
+     - Damaged intact fuse (of rb, nominal)
+     - Smallest distance to a threshold (mV)
+   * - tt
+     - 0.61, 12.2 kohm
+     - 0.42, 8.4 kohm
+     - 35.2
+   * - slow
+     - 0.54, 10.8 kohm
+     - 0.36, 7.2 kohm
+     - 49.9
+   * - fast
+     - 0.4765, 9.53 kohm
+     - 0.3172, 6.34 kohm
+     - 20.2
+
+The weak fuse reads 1 in a normal read and 0 in margin-high, and the damaged fuse 0 in a normal
+read and 1 in margin-low, at every corner (rows margin_reads, margin_between and margin_calibrates
+of each corner). At fast the two thresholds of each pair lie 40.7 mV apart, so a fuse between them
+can lie at most 20.3 mV from both, and the row's 20 mV leaves no more than that. The distance to
+the normal threshold in a margin run is taken from the settled tap at the run's mid code, which
+lies within 0.05 mV of the sampled VREF of the normal run.
+
+Nine whole reads cover the mode rows: the margin bench in the three modes at each corner, each with
+the word decoded as the trim bank does. The model bench runs the whole circuit's calibration on
+transistors in each mode beside the model, and the model's read code equals the transistors' in
+every mode at every corner (row model_mode_code). The co-simulated controller reads at codes 7 and
+3 in the two margin modes for replicas at 4 and 400 mV (rows cosim_margin_high and
+cosim_margin_low), and the controller's testbench checks every mode on the RTL and on the
+synthesised netlist.
+
+MARGIN_CROSSINGS
 
 Supply domains
 --------------
@@ -974,8 +1165,11 @@ the platform ihp-sg13g2, from Yosys to the routed and filled layout and its GDS,
 detailed router's checker on the final database, fill cells included) and antenna violations, and
 times it in OpenSTA with the slow (sg13g2_stdcell_slow_1p08V_125C) and the fast
 (sg13g2_stdcell_fast_1p32V_m40C) Liberty, one corner to a session, on the flow's extracted
-parasitics with derates of 0.95 early and 1.05 late. Every figure here is from the run
-``signoff sim signoff/lomtrim.toml flow --corner tt`` of 2026-12-23, alone on the machine.
+parasitics with derates of 0.95 early and 1.05 late. The table is from the run ``signoff sim
+signoff/lomtrim.toml flow --corner tt`` of 2026-12-24 on the controller with its margin modes, with
+other simulations on the machine. The clock figures and the paragraph under the table are from the
+same command on 2026-12-23, before the margin modes, alone on the machine, and were not measured
+again.
 
 .. list-table::
    :header-rows: 1
@@ -983,24 +1177,24 @@ parasitics with derates of 0.95 early and 1.05 late. Every figure here is from t
    * - Figure
      - Result
    * - Cells after synthesis (typical Liberty)
-     - 272, of which 45 flip-flops; 4,480 um2
+     - 367, of which 51 flip-flops; 5,613 um2
    * - Cells after routing, without fill
-     - 313 (nine clock buffers, four clock inverters, five dummy clock loads, 36 buffers of the
-       port and timing repair); 4,815 um2
+     - 416 (ten clock buffers, nine clock inverters, 46 buffers of the port and timing repair);
+       6,018 um2
    * - Core, die
-     - 112.8 x 109.6 um (12,365 um2), 148.1 x 148.1 um
+     - 15,747 um2, 161.6 x 161.6 um
    * - Utilisation of the core
-     - 39%
+     - 38%
    * - Routing DRC and antenna violations (row flow_violations)
      - 0 and 0
    * - Worst setup slack, slow and fast (row flow_setup_slack)
-     - 4.167 ns and 4.542 ns
+     - 4.134 ns and 4.528 ns
    * - Worst hold slack, slow and fast (row flow_hold_slack)
-     - 0.362 ns and 0.121 ns
-   * - Clock latency and skew at slow
+     - 0.369 ns and 0.125 ns
+   * - Clock latency and skew at slow (2026-12-23)
      - 0.39 to 0.44 ns, 0.05 ns
    * - Time of the run, 2 threads
-     - 86 s wall, 104 s CPU (88 s user and 14 s system in the flow)
+     - 174 s wall, 160 s CPU
 
 The flow's own final timing agreed within 6 ps (4.173 ns setup and 0.117 ns hold). The worst
 setup paths run from the code flops to their ports, checked against the next falling edge, and
@@ -1017,7 +1211,9 @@ may change right after one (rst_b falls on the edge that captures q). Every outp
 5 ns before the next edge of either polarity, since the sequence orders its outputs by half
 cycles, and drives 20 fF, the input gates of a ctrl_buf (1.26 um2 at 15 fF/um2) with margin.
 pg has a false path: its release is taken by the two-flop synchroniser, and every other flop
-sees its reset value at D until pg_sync rises.
+but the first of the margin synchroniser sees its reset value at D until pg_sync rises. The
+margin pins are static, but they feed D, so they keep a budget of half the period (a false path
+left the synchroniser's D pins unconstrained, which the flow's timing check refuses).
 
 The RTL has four falling-edge flops (q_ri_seen, q_rb_seen, rst_b, fire) and the kit has no such
 cell. Yosys maps each to sg13g2_dfrbpq_1 behind an inverter of clk, and the flow's clock tree
@@ -1067,7 +1263,7 @@ Icarus against the real-number model of the core, with the parameter files of te
 slow and fast. It acts as the trim bank and takes the codes from the trial code held at each
 falling edge of sample. We compute the expected codes in the bench from the file's sampled vref
 table and each replica's node on the weak pair. A code is the largest whose sampled vref plus the
-latch offset lies below the node, and the read code is ``floor((c_ri + c_rb) / 2)``.
+latch offset lies below the node, and the read code is that of the mode (see Margin modes).
 
 Every read checks the word, sen at exactly ten rising edges, valid from the 72nd rising edge after
 pg rises until pg falls, both searches' trial codes, the overrange and read decisions, and
@@ -1085,6 +1281,15 @@ cal_fail. The cases are:
   output low 1 ns later and a read right after it
 - at tt, clk held low and held high for 1.2 us in the rb search, with fire high and mid-shift,
   with no output changing while it is held
+- at every corner in margin-high and in margin-low, the test pattern and its inverse, the four
+  words of spread ends, the offsets of data against replicas at 3 sigma both ways, codes 0 and 2
+  (no cal_fail) and codes 3 and 4 (cal_fail, read at the mid code)
+- at every corner in each of the three modes, a weak blown fuse halfway between the normal and
+  the raised threshold and a damaged intact fuse halfway between the lowered and the normal one
+- at tt, the mode pins changed with pg high in settle, in the rb search, at the read decision and
+  mid-shift, for each change of mode, with the read held in the mode taken at power-up
+- at tt, pg falling in each margin mode in the ri search, at the read decision, mid-shift and
+  after valid, in each clock phase, with a read in the same mode right after it
 
 .. list-table::
    :header-rows: 1
@@ -1094,18 +1299,21 @@ cal_fail. The cases are:
      - Checks
      - Failures
      - Time
-   * - ``signoff sim signoff/lomtrim.toml logic --corner tt``, 2026-12-23, model with the
+   * - ``signoff sim signoff/lomtrim.toml logic --corner tt``, 2026-12-24, model with the
        parameter files of tests/cases
-     - 126
-     - 2,219
+     - 239
+     - 4,211
      - 0
-     - 3 s wall
+     - 7 s wall
 
 A shorted ri reads like a good part, as its node and a good ri's both lie under tap 0. At tt the
 blown replica sits 7 mV above tap 10, so a latch offset of +3 sigma on rb gives c_rb 9 and the
 read code 4, with every word still right. The planted fault tests/faults/overrange_replica.patch
 takes the overrange decision from ri and fails 8 checks (rb open and rb above the overrange tap at
-every corner, and the two pg falls with cal_fail high).
+every corner, and the two pg falls with cal_fail high). The mode cases' failures are counted apart
+(figure mode_failures, row logic_modes), and the planted fault tests/faults/margin_pins.patch,
+which takes the two mode pins in swapped order, fails 48 of their checks: every margin-low read
+runs as a normal one.
 
 Planted faults
 --------------
@@ -1129,6 +1337,10 @@ the named row must then fail. Every one did in the CI run.
    * - tests/faults/overrange_replica.patch
      - the controller's overrange check takes ri's answer in place of rb's
      - logic_bench (bench logic)
+   * - tests/faults/margin_pins.patch
+     - the controller's mode synchroniser takes the margin pins in swapped order, so margin-low
+       reads as a normal read
+     - logic_modes (bench logic)
    * - tests/faults/latch_drain_contact.patch
      - the latch drains of the drawn slice lose their contacts
      - lvs (drawn slice's configuration)

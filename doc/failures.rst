@@ -116,6 +116,11 @@ Controller and co-simulation
   to every input before any Verilog process runs, so a pg held low from the start is no edge, and
   rst and clr stayed low until the first clk edge (for ever with clk stopped). Fix: the d_cosim
   wrapper delays pg by 1 ps.
+- **Margin pins left the synchroniser unconstrained.** The first constraints of the margin pins
+  gave them a false path, as pg has, and the flow's timing session stopped: check_setup found the
+  D pins of the margin synchroniser's first flops unconstrained. Unlike pg, which only clears
+  flops, the margin pins feed D. Fix: an input budget of half the period on both pins, with no
+  false path (flow/lomtrim_ctrl.sdc).
 
 Benches and simulator
 ---------------------

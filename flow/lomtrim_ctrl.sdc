@@ -55,9 +55,10 @@ set_input_delay {*}$outside 0 [get_ports pg]
 set_false_path -from [get_ports pg]
 
 # MARGIN MODE
-# margin and margin_high are static pins of the logic domain. A two-flop synchroniser takes them
-# while the sequence waits for power-good, and the mode register holds them from then on, so no
-# path from them is timed. The first synchroniser flop is released by pg like pg_meta.
+# margin and margin_high are static pins of the logic domain, taken by a two-flop synchroniser
+# while the sequence waits for power-good and held in the mode register from then on. They are
+# timed as if the chip's logic launched them on clk with half the period, which they need only
+# where a tester drives them synchronously.
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {margin margin_high}]
-set_input_delay {*}$outside 0 [get_ports {margin margin_high}]
-set_false_path -from [get_ports {margin margin_high}]
+set_input_delay {*}$outside -max 10 [get_ports {margin margin_high}]
+set_input_delay {*}$outside -min 0 [get_ports {margin margin_high}]

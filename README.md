@@ -42,12 +42,25 @@ the sampled VREF settles within 2 mV of its tap at every code.
 | vddd, vssd | supply | Logic supply of the controller and of sout's level shifter, 1.08 to 1.32 V, above or below vdda |
 | clk | input | Clock at the vddd level, 4 to 50 MHz. It may keep running while powered down |
 | pg | input | Power-good at the vddd level, asynchronous, active high. Low powers everything down |
+| margin, margin_high | input | Read mode at the vddd level, taken at power-up: margin low reads normally, margin high raises VREF with margin_high high (margin-high) and lowers it with margin_high low (margin-low) |
 | ibias | input | 10 uA (8.5 to 11.5 uA) sunk by the chip's bias generator, which stays on while pg is low. The pin sits at 0.28 to 0.61 V over the corners |
 | fuse0 to fuse7 | analog | Top of each data fuse. The fuse array returns to vssa |
 | sout | output | Serial word on vddd, through a level shifter: d0 first, then d1 to d7, ri (expected 0) and rb (expected 1). Low outside the word |
 | sen | output | High for exactly ten rising edges of clk, on each of which the trim bank samples sout |
 | valid | output | Rises after the tenth bit and stays high until pg falls |
 | cal_fail | output | Fewer than two codes between the replicas, rb above the overrange tap, or the replicas read back wrong |
+
+## Margin modes
+
+The reader is also the tester's screen after programming. In margin-high VREF is raised, so a blown
+fuse must lie further above it to read 1, and in margin-low it is lowered, so an intact fuse must
+lie further below it to read 0. Both come from the same calibration as a normal read: the code
+moves from the mid code by `max(1, floor((c_rb - c_ri - 1) / 4))`, a quarter of the replica span,
+which keeps the raised threshold under the low end of the blown spread and moves VREF by at least
+40 mV at the three corners. The mode pins are taken in the first three clk cycles after pg rises
+and held until pg falls, and no mode lengthens the read. On the extracted core the thresholds are
+10.25, 13.97 and 6.53 kohm at tt (normal, margin-high, margin-low, as fuse resistance at the
+corner), and every word reads right in every mode at every corner (datasheet, Margin modes).
 
 Every output is on vddd. clk, pg, the controller's outputs into the analog buffers and the replicas'
 answers into the controller cross between the supplies unshifted, which holds for any two supplies
