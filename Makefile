@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := bias sense_slice ladder vref_mux phase_gen shift_stage ctrl_buf rail_gate level_shift
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlists layout floorplan plots cosim logic flow test read clean crossings ripple-sweep yield \
+.PHONY: all netlists layout floorplan plots schematic-plot cosim logic flow test read clean crossings ripple-sweep yield \
 	electrical-table
 
 all: netlists layout cosim logic
@@ -49,6 +49,18 @@ plots: all
 	signoff sim doc/plots/plots.toml read_waves --corner tt --out build/plots/read
 	tclsh doc/plots/plots.tcl build/plots doc/plots
 	$(PYTHON_EXE) layout/layout_png.py build/layout/sense_slice.gds doc/plots/sense_slice_layout.png
+	$(MAKE) schematic-plot
+
+# SCHEMATIC PICTURE
+# xschem writes SVG without a display; rsvg-convert (Debian package librsvg2-bin) makes the PNG.
+# The area is given, since the plain --svg export cuts off the group titles and the size notes.
+SLICE_AREA := 1700 1000 -100 -250 1600 1000
+schematic-plot:
+	@mkdir -p build/plots
+	xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0' \
+	    --command "xschem print svg $(CURDIR)/build/plots/sense_slice_schematic.svg $(SLICE_AREA); xschem exit closewindow force" \
+	    xschem/sense_slice.sch </dev/null
+	rsvg-convert -w 1700 -b white build/plots/sense_slice_schematic.svg -o doc/plots/sense_slice_schematic.png
 
 # CONTROLLER
 cosim:

@@ -1080,6 +1080,16 @@ The fuses are the kit's rsil and rhigh, 1 um wide, sized for their nominal value
 typical resistors: 20.55 um (150 ohm), 27.83 um (200 ohm) and 42.40 um (300 ohm) of rsil, and
 10.04 um (15 kohm), 13.42 um (20 kohm) and 20.19 um (30 kohm) of rhigh.
 
+Every leaf cell is an xschem schematic with its devices wired, supplies at the top and bottom and
+signals from left to right, and each netlists to the same devices and nets that its layout is
+checked against.
+
+.. figure:: plots/sense_slice_schematic.png
+
+   The sense slice (xschem/sense_slice.sch), exported by ``make schematic-plot``. The fuse node and
+   vref enter at the left, the sampling gates and the latch reset feed the cross-coupled latch,
+   and q leaves through its buffer at the right, with a matched dummy buffer on n2.
+
 Layout
 ------
 

@@ -128,12 +128,14 @@ Two commands do all the set-up and work, from a clone with the kit in `$PDK_ROOT
   `.ci/run`, which installs what the build uses and calls `make test`.
 
 Outside CI, `make crossings` runs each block's shortest bench and one whole read at the crossings
-of the specification's ranges, `make ripple-sweep` runs twelve ripple phases at the fast corner,
+of the specification's ranges (with the margin bench in each mode), `make ripple-sweep` runs twelve ripple phases at the fast corner,
 `make yield` reads 10,000 parts a corner on the chip model, `make floorplan` places the drawn cells
 as the core is floorplanned and writes the wire loads between them (spice/lomtrim_wires.spice), and
 `make plots` runs the model bench,
 the offset bench and one read with its waveforms and draws the datasheet's plots in doc/plots with
-gnuplot (Debian package gnuplot-nox). Their results are in the datasheet. After `make test`,
+gnuplot (Debian package gnuplot-nox). `make schematic-plot` exports the sense slice's schematic
+for the datasheet with xschem and rsvg-convert (Debian package librsvg2-bin). Their results are in
+the datasheet. After `make test`,
 `make electrical-table` writes the datasheet's table of every row from the run's spec tables. `make flow`
 takes the controller through the stock OpenROAD flow as the bench flow does, and leaves the run in
 build/flow.
