@@ -126,6 +126,7 @@ crossings: all
 	signoff sim signoff/lomtrim.toml window --corner fast --at vdd=1.08,1.11,1.14,1.17,1.2,1.23,1.26,1.29,1.32 \
 	    --samples 0 --out build/crossings/supply || status=1; \
 	signoff sim crossings/lomtrim_crossings.toml margin --corner $(CROSSINGS) --at margin_mode=0,1,2 \
+	    --at weak_fraction=0.61 --at damaged_fraction=0.42 \
 	    --out build/crossings/margin || status=1; \
 	exit $$status
 

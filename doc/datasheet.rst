@@ -342,7 +342,83 @@ every mode at every corner (row model_mode_code). The co-simulated controller re
 cosim_margin_low), and the controller's testbench checks every mode on the RTL and on the
 synthesised netlist.
 
-MARGIN_CROSSINGS
+Thresholds at the nine crossings of ``make crossings`` (crossings/lomtrim_crossings.toml, the
+margin bench in the three modes with the typical corner's fuses between the thresholds, extracted
+core, run of 2026-12-24). Each cell gives the read code, then the threshold as the fuse resistance
+at the crossing and as nominal rhigh, in kohm. The windows are those of margin-high to the blown
+spread's low end and of margin-low to the intact spread's high end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Normal
+     - Margin-high
+     - Margin-low
+     - Window, margin-high blown (mV)
+     - Window, margin-low intact (mV)
+   * - ss, 1.08 V, 105 C, wcs
+     - 5: 9.98, 9.60
+     - 7: 13.60, 13.08
+     - 3: 6.36, 6.12
+     - 36.3
+     - 108.6
+   * - ff, 1.08 V, 105 C, bcs
+     - 3: 5.90, 9.39
+     - 4: 7.57, 12.05
+     - 2: 4.22, 6.72
+     - 36.3
+     - 76.8
+   * - ff, 1.32 V, -40 C, bcs
+     - 4: 8.93, 10.19
+     - 5: 10.92, 12.45
+     - 3: 6.95, 7.93
+     - 45.6
+     - 138.7
+   * - ss, 1.08 V, -40 C, bcs
+     - 4: 7.80, 8.89
+     - 6: 11.26, 12.84
+     - 2: 4.33, 4.94
+     - 36.0
+     - 79.2
+   * - ff, 1.32 V, 105 C, wcs
+     - 4: 9.02, 8.68
+     - 6: 13.03, 12.53
+     - 2: 5.02, 4.83
+     - 52.1
+     - 93.5
+   * - sf, 1.08 V, -40 C
+     - 6: 11.15, 9.58
+     - 8: 14.58, 12.53
+     - 4: 7.72, 6.64
+     - 55.4
+     - 145.5
+   * - fs, 1.08 V, -40 C
+     - 6: 11.12, 9.55
+     - 9: 16.25, 13.96
+     - 3: 5.99, 5.15
+     - 23.0
+     - 112.0
+   * - sf, 1.08 V, 105 C
+     - 4: 7.78, 9.33
+     - 6: 11.23, 13.46
+     - 2: 4.33, 5.19
+     - 24.5
+     - 76.0
+   * - fs, 1.08 V, 105 C
+     - 4: 7.83, 9.39
+     - 5: 9.57, 11.48
+     - 3: 6.10, 7.31
+     - 55.8
+     - 109.2
+
+Every data fuse at the ends of both spreads read right in every mode at every crossing, with
+cal_fail low and valid at 1435 ns. The smallest margin-high window is 23.0 mV (fs, 1.08 V,
+-40 C), where c_rb reaches 13 and the step three codes. The bench's weak blown fuse, set for tt,
+lay above the raised threshold at ff, 1.08 V, 105 C (by 1.9 mV) and at fs, 1.08 V, 105 C (by
+11.5 mV), and read 1 in margin-high there, as a fuse above that threshold must. These are the two
+bit errors of the run, and neither is a fuse inside the spreads. The fuses between the thresholds
+carry fractions of their own at each locked corner for that reason.
 
 Supply domains
 --------------
