@@ -4,232 +4,365 @@ K {}
 V {}
 S {}
 E {}
-T {clk enters gates whose outputs are held while shift_en or pg is low, so nothing on vdda toggles outside the shift (DR-9).} -220 -460 0 0 0.3 0.3 {}
-T {Each phase rises only after the other phase, delayed by the slow pair, has fallen: the non-overlap is set by the delay pairs.} -220 -420 0 0 0.3 0.3 {}
-C {devices/iopin.sym} -200 -320 0 0 {name=p1 lab=vdda}
-C {devices/iopin.sym} -200 -290 0 0 {name=p2 lab=vssa}
-C {devices/ipin.sym} -200 -260 0 0 {name=p3 lab=clk}
-C {devices/ipin.sym} -200 -230 0 0 {name=p4 lab=shift_en}
-C {devices/ipin.sym} -200 -200 0 0 {name=p5 lab=pg}
-C {devices/opin.sym} -200 -170 0 0 {name=p6 lab=phi1}
-C {devices/opin.sym} -200 -140 0 0 {name=p7 lab=phi1_b}
-C {devices/opin.sym} -200 -110 0 0 {name=p8 lab=phi2}
-C {devices/opin.sym} -200 -80 0 0 {name=p9 lab=phi2_b}
-T {ENABLE} 0 -320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -240 0 0 {name=M1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -270 0 1 {name=l1 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} -20 -240 0 0 {name=l2 sig_type=std_logic lab=shift_en}
-C {devices/lab_pin.sym} 20 -210 0 1 {name=l3 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 20 -240 0 1 {name=l4 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -140 0 0 {name=M2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -170 0 1 {name=l5 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} -20 -140 0 0 {name=l6 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 20 -110 0 1 {name=l7 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 20 -140 0 1 {name=l8 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -20 0 0 {name=M3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -50 0 1 {name=l9 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} -20 -20 0 0 {name=l10 sig_type=std_logic lab=shift_en}
-C {devices/lab_pin.sym} 20 10 0 1 {name=l11 sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} 20 -20 0 1 {name=l12 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 80 0 0 {name=M4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 50 0 1 {name=l13 sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} -20 80 0 0 {name=l14 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 20 110 0 1 {name=l15 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 20 80 0 1 {name=l16 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -240 0 0 {name=M5 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 -270 0 1 {name=l17 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 180 -240 0 0 {name=l18 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 220 -210 0 1 {name=l19 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 220 -240 0 1 {name=l20 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -20 0 0 {name=M6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 -50 0 1 {name=l21 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 180 -20 0 0 {name=l22 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 220 10 0 1 {name=l23 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 220 -20 0 1 {name=l24 sig_type=std_logic lab=vssa}
-T {CLOCK GATES} 400 -320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -240 0 0 {name=M7 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 -270 0 1 {name=l25 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 380 -240 0 0 {name=l26 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 420 -210 0 1 {name=l27 sig_type=std_logic lab=a_b}
-C {devices/lab_pin.sym} 420 -240 0 1 {name=l28 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -140 0 0 {name=M8 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 -170 0 1 {name=l29 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 380 -140 0 0 {name=l30 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 420 -110 0 1 {name=l31 sig_type=std_logic lab=a_b}
-C {devices/lab_pin.sym} 420 -140 0 1 {name=l32 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -20 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 -50 0 1 {name=l33 sig_type=std_logic lab=a_b}
-C {devices/lab_pin.sym} 380 -20 0 0 {name=l34 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 420 10 0 1 {name=l35 sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 420 -20 0 1 {name=l36 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 80 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 50 0 1 {name=l37 sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 380 80 0 0 {name=l38 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 420 110 0 1 {name=l39 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 420 80 0 1 {name=l40 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -240 0 0 {name=M11 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 -270 0 1 {name=l41 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 580 -240 0 0 {name=l42 sig_type=std_logic lab=a_b}
-C {devices/lab_pin.sym} 620 -210 0 1 {name=l43 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} 620 -240 0 1 {name=l44 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -20 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 -50 0 1 {name=l45 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} 580 -20 0 0 {name=l46 sig_type=std_logic lab=a_b}
-C {devices/lab_pin.sym} 620 10 0 1 {name=l47 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 620 -20 0 1 {name=l48 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -240 0 0 {name=M13 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 -270 0 1 {name=l49 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 780 -240 0 0 {name=l50 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 820 -210 0 1 {name=l51 sig_type=std_logic lab=y1}
-C {devices/lab_pin.sym} 820 -240 0 1 {name=l52 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -140 0 0 {name=M14 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 -170 0 1 {name=l53 sig_type=std_logic lab=y1}
-C {devices/lab_pin.sym} 780 -140 0 0 {name=l54 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 820 -110 0 1 {name=l55 sig_type=std_logic lab=b}
-C {devices/lab_pin.sym} 820 -140 0 1 {name=l56 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -20 0 0 {name=M15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 -50 0 1 {name=l57 sig_type=std_logic lab=b}
-C {devices/lab_pin.sym} 780 -20 0 0 {name=l58 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 820 10 0 1 {name=l59 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 820 -20 0 1 {name=l60 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 80 0 0 {name=M16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 50 0 1 {name=l61 sig_type=std_logic lab=b}
-C {devices/lab_pin.sym} 780 80 0 0 {name=l62 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 820 110 0 1 {name=l63 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 820 80 0 1 {name=l64 sig_type=std_logic lab=vssa}
-T {NON-OVERLAP LATCH} 1000 -320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -240 0 0 {name=M17 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -270 0 1 {name=l65 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 980 -240 0 0 {name=l66 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} 1020 -210 0 1 {name=l67 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 1020 -240 0 1 {name=l68 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -140 0 0 {name=M18 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -170 0 1 {name=l69 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 980 -140 0 0 {name=l70 sig_type=std_logic lab=n2d}
-C {devices/lab_pin.sym} 1020 -110 0 1 {name=l71 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 1020 -140 0 1 {name=l72 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -20 0 0 {name=M19 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -50 0 1 {name=l73 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 980 -20 0 0 {name=l74 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} 1020 10 0 1 {name=l75 sig_type=std_logic lab=x3}
-C {devices/lab_pin.sym} 1020 -20 0 1 {name=l76 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 80 0 0 {name=M20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1020 50 0 1 {name=l77 sig_type=std_logic lab=x3}
-C {devices/lab_pin.sym} 980 80 0 0 {name=l78 sig_type=std_logic lab=n2d}
-C {devices/lab_pin.sym} 1020 110 0 1 {name=l79 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 1020 80 0 1 {name=l80 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -240 0 0 {name=M21 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -270 0 1 {name=l81 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 1180 -240 0 0 {name=l82 sig_type=std_logic lab=b}
-C {devices/lab_pin.sym} 1220 -210 0 1 {name=l83 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 1220 -240 0 1 {name=l84 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -140 0 0 {name=M22 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -170 0 1 {name=l85 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 1180 -140 0 0 {name=l86 sig_type=std_logic lab=n1d}
-C {devices/lab_pin.sym} 1220 -110 0 1 {name=l87 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 1220 -140 0 1 {name=l88 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -20 0 0 {name=M23 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -50 0 1 {name=l89 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 1180 -20 0 0 {name=l90 sig_type=std_logic lab=b}
-C {devices/lab_pin.sym} 1220 10 0 1 {name=l91 sig_type=std_logic lab=x4}
-C {devices/lab_pin.sym} 1220 -20 0 1 {name=l92 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 80 0 0 {name=M24 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 50 0 1 {name=l93 sig_type=std_logic lab=x4}
-C {devices/lab_pin.sym} 1180 80 0 0 {name=l94 sig_type=std_logic lab=n1d}
-C {devices/lab_pin.sym} 1220 110 0 1 {name=l95 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 1220 80 0 1 {name=l96 sig_type=std_logic lab=vssa}
-T {PHASE DRIVERS} 1400 -320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -240 0 0 {name=M25 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 -270 0 1 {name=l97 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 1380 -240 0 0 {name=l98 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 1420 -210 0 1 {name=l99 sig_type=std_logic lab=phi1}
-C {devices/lab_pin.sym} 1420 -240 0 1 {name=l100 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -20 0 0 {name=M26 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 -50 0 1 {name=l101 sig_type=std_logic lab=phi1}
-C {devices/lab_pin.sym} 1380 -20 0 0 {name=l102 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 1420 10 0 1 {name=l103 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 1420 -20 0 1 {name=l104 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -240 0 0 {name=M27 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 -270 0 1 {name=l105 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 1580 -240 0 0 {name=l106 sig_type=std_logic lab=phi1}
-C {devices/lab_pin.sym} 1620 -210 0 1 {name=l107 sig_type=std_logic lab=phi1_b}
-C {devices/lab_pin.sym} 1620 -240 0 1 {name=l108 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -20 0 0 {name=M28 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 -50 0 1 {name=l109 sig_type=std_logic lab=phi1_b}
-C {devices/lab_pin.sym} 1580 -20 0 0 {name=l110 sig_type=std_logic lab=phi1}
-C {devices/lab_pin.sym} 1620 10 0 1 {name=l111 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 1620 -20 0 1 {name=l112 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -240 0 0 {name=M29 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1820 -270 0 1 {name=l113 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 1780 -240 0 0 {name=l114 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 1820 -210 0 1 {name=l115 sig_type=std_logic lab=phi2}
-C {devices/lab_pin.sym} 1820 -240 0 1 {name=l116 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -20 0 0 {name=M30 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1820 -50 0 1 {name=l117 sig_type=std_logic lab=phi2}
-C {devices/lab_pin.sym} 1780 -20 0 0 {name=l118 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 1820 10 0 1 {name=l119 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 1820 -20 0 1 {name=l120 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -240 0 0 {name=M31 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 -270 0 1 {name=l121 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 1980 -240 0 0 {name=l122 sig_type=std_logic lab=phi2}
-C {devices/lab_pin.sym} 2020 -210 0 1 {name=l123 sig_type=std_logic lab=phi2_b}
-C {devices/lab_pin.sym} 2020 -240 0 1 {name=l124 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -20 0 0 {name=M32 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 -50 0 1 {name=l125 sig_type=std_logic lab=phi2_b}
-C {devices/lab_pin.sym} 1980 -20 0 0 {name=l126 sig_type=std_logic lab=phi2}
-C {devices/lab_pin.sym} 2020 10 0 1 {name=l127 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 2020 -20 0 1 {name=l128 sig_type=std_logic lab=vssa}
-T {DELAY PAIRS (non-overlap)} 2200 -320 0 0 0.3 0.3 {}
-T {Minimum devices into 2u x 2u MIM loads set the delay, about 1.4 ns at tt. The devices that are off in power-down are short NMOS or long PMOS.} 2200 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -240 0 0 {name=M33 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2220 -270 0 1 {name=l129 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 2180 -240 0 0 {name=l130 sig_type=std_logic lab=phi1_b}
-C {devices/lab_pin.sym} 2220 -210 0 1 {name=l131 sig_type=std_logic lab=k1}
-C {devices/lab_pin.sym} 2220 -240 0 1 {name=l132 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -20 0 0 {name=M34 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2220 -50 0 1 {name=l133 sig_type=std_logic lab=k1}
-C {devices/lab_pin.sym} 2180 -20 0 0 {name=l134 sig_type=std_logic lab=phi1_b}
-C {devices/lab_pin.sym} 2220 10 0 1 {name=l135 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 2220 -20 0 1 {name=l136 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -240 0 0 {name=M35 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2420 -270 0 1 {name=l137 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 2380 -240 0 0 {name=l138 sig_type=std_logic lab=k1}
-C {devices/lab_pin.sym} 2420 -210 0 1 {name=l139 sig_type=std_logic lab=n1d}
-C {devices/lab_pin.sym} 2420 -240 0 1 {name=l140 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -20 0 0 {name=M36 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2420 -50 0 1 {name=l141 sig_type=std_logic lab=n1d}
-C {devices/lab_pin.sym} 2380 -20 0 0 {name=l142 sig_type=std_logic lab=k1}
-C {devices/lab_pin.sym} 2420 10 0 1 {name=l143 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 2420 -20 0 1 {name=l144 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cmim.sym} 2300 150 0 0 {name=C1 model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2300 120 0 1 {name=l145 sig_type=std_logic lab=k1}
-C {devices/lab_pin.sym} 2300 180 0 1 {name=l146 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cmim.sym} 2500 150 0 0 {name=C2 model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2500 120 0 1 {name=l147 sig_type=std_logic lab=n1d}
-C {devices/lab_pin.sym} 2500 180 0 1 {name=l148 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -240 0 0 {name=M37 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2620 -270 0 1 {name=l149 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 2580 -240 0 0 {name=l150 sig_type=std_logic lab=phi2_b}
-C {devices/lab_pin.sym} 2620 -210 0 1 {name=l151 sig_type=std_logic lab=k2}
-C {devices/lab_pin.sym} 2620 -240 0 1 {name=l152 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -20 0 0 {name=M38 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2620 -50 0 1 {name=l153 sig_type=std_logic lab=k2}
-C {devices/lab_pin.sym} 2580 -20 0 0 {name=l154 sig_type=std_logic lab=phi2_b}
-C {devices/lab_pin.sym} 2620 10 0 1 {name=l155 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 2620 -20 0 1 {name=l156 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -240 0 0 {name=M39 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2820 -270 0 1 {name=l157 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 2780 -240 0 0 {name=l158 sig_type=std_logic lab=k2}
-C {devices/lab_pin.sym} 2820 -210 0 1 {name=l159 sig_type=std_logic lab=n2d}
-C {devices/lab_pin.sym} 2820 -240 0 1 {name=l160 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -20 0 0 {name=M40 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2820 -50 0 1 {name=l161 sig_type=std_logic lab=n2d}
-C {devices/lab_pin.sym} 2780 -20 0 0 {name=l162 sig_type=std_logic lab=k2}
-C {devices/lab_pin.sym} 2820 10 0 1 {name=l163 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 2820 -20 0 1 {name=l164 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cmim.sym} 2700 150 0 0 {name=C3 model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2700 120 0 1 {name=l165 sig_type=std_logic lab=k2}
-C {devices/lab_pin.sym} 2700 180 0 1 {name=l166 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cmim.sym} 2900 150 0 0 {name=C4 model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2900 120 0 1 {name=l167 sig_type=std_logic lab=n2d}
-C {devices/lab_pin.sym} 2900 180 0 1 {name=l168 sig_type=std_logic lab=vssa}
+T {clk enters gates whose outputs are held while shift_en or pg is low, so nothing on vdda toggles outside the shift (DR-9).} -200 -820 0 0 0.3 0.3 {}
+T {Each phase rises only after the other phase, delayed by the slow pair, has fallen: the non-overlap is set by the delay pairs.} -200 -780 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -200 -620 0 1 {name=p1 lab=vdda}
+C {devices/iopin.sym} -200 350 0 1 {name=p2 lab=vssa}
+C {devices/ipin.sym} -200 -420 0 0 {name=p3 lab=clk}
+C {devices/ipin.sym} -200 180 0 0 {name=p4 lab=shift_en}
+C {devices/ipin.sym} -200 280 0 0 {name=p5 lab=pg}
+C {devices/opin.sym} 2390 -540 0 0 {name=p6 lab=phi1}
+C {devices/opin.sym} 2390 -500 0 0 {name=p7 lab=phi1_b}
+C {devices/opin.sym} 2390 60 0 0 {name=p8 lab=phi2}
+C {devices/opin.sym} 2390 100 0 0 {name=p9 lab=phi2_b}
+
+N -200 -620 2008 -620 {lab=vdda}
+N 400 -250 2110 -250 {lab=vssa}
+C {devices/lab_pin.sym} 2110 -250 0 1 {name=l1 sig_type=std_logic lab=vssa}
+N 20 -130 2008 -130 {lab=vdda}
+C {devices/lab_pin.sym} 2008 -130 0 1 {name=l2 sig_type=std_logic lab=vdda}
+N -200 350 2110 350 {lab=vssa}
+
+T {ENABLE} -60 -680 0 0 0.4 0.4 {}
+B 4 -60 -605 490 335 {fill=false dash=5}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 60 0 0 {name=M1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 60 0 0 {name=M2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 180 0 0 {name=M3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 280 0 0 {name=M4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -200 180 -20 180 {lab=shift_en}
+N -20 60 -20 180 {lab=shift_en}
+N -20 180 140 180 {lab=shift_en}
+N -200 280 120 280 {lab=pg}
+N 120 280 140 280 {lab=pg}
+N 120 60 120 280 {lab=pg}
+N 120 60 140 60 {lab=pg}
+N 20 -130 20 30 {lab=vdda}
+N 20 60 28 60 {lab=vdda}
+N 28 -130 28 60 {lab=vdda}
+N 180 -130 180 30 {lab=vdda}
+N 180 60 188 60 {lab=vdda}
+N 188 -130 188 60 {lab=vdda}
+N 20 90 20 120 {lab=en_b}
+N 20 120 180 120 {lab=en_b}
+N 180 90 180 120 {lab=en_b}
+N 180 120 180 140 {lab=en_b}
+N 180 140 180 150 {lab=en_b}
+N 180 210 180 250 {lab=x1}
+C {devices/lab_wire.sym} 180 230 0 0 {name=l3 sig_type=std_logic lab=x1}
+N 180 180 188 180 {lab=vssa}
+N 188 180 188 280 {lab=vssa}
+N 180 280 188 280 {lab=vssa}
+N 188 280 188 350 {lab=vssa}
+N 180 310 180 350 {lab=vssa}
+N 180 140 340 140 {lab=en_b}
+N 340 140 515 140 {lab=en_b}
+C {devices/lab_wire.sym} 270 140 0 0 {name=l4 sig_type=std_logic lab=en_b}
+N 340 -460 340 140 {lab=en_b}
+N 340 -460 360 -460 {lab=en_b}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 -540 0 0 {name=M5 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 -420 0 0 {name=M6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 360 -540 360 -460 {lab=en_b}
+N 360 -460 360 -420 {lab=en_b}
+N 400 -620 400 -570 {lab=vdda}
+N 400 -540 408 -540 {lab=vdda}
+N 408 -620 408 -540 {lab=vdda}
+N 400 -510 400 -460 {lab=en}
+N 400 -460 400 -450 {lab=en}
+N 400 -390 400 -250 {lab=vssa}
+N 400 -420 408 -420 {lab=vssa}
+N 408 -420 408 -250 {lab=vssa}
+N 400 -460 530 -460 {lab=en}
+C {devices/lab_wire.sym} 470 -460 0 0 {name=l5 sig_type=std_logic lab=en}
+
+T {CLOCK GATES} 495 -680 0 0 0.4 0.4 {}
+B 4 495 -605 1015 335 {fill=false dash=5}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -540 0 0 {name=M7 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 -540 0 0 {name=M8 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 -420 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 -320 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 580 -540 580 -420 {lab=clk}
+N 580 -420 740 -420 {lab=clk}
+C {devices/lab_pin.sym} 580 -420 0 0 {name=l6 sig_type=std_logic lab=clk}
+N 530 -460 530 -320 {lab=en}
+N 530 -320 720 -320 {lab=en}
+N 720 -320 740 -320 {lab=en}
+N 720 -540 720 -320 {lab=en}
+N 720 -540 740 -540 {lab=en}
+N 620 -620 620 -570 {lab=vdda}
+N 620 -540 628 -540 {lab=vdda}
+N 628 -620 628 -540 {lab=vdda}
+N 780 -620 780 -570 {lab=vdda}
+N 780 -540 788 -540 {lab=vdda}
+N 788 -620 788 -540 {lab=vdda}
+N 620 -510 620 -480 {lab=a_b}
+N 620 -480 780 -480 {lab=a_b}
+N 780 -510 780 -480 {lab=a_b}
+N 780 -480 780 -460 {lab=a_b}
+N 780 -460 780 -450 {lab=a_b}
+N 780 -390 780 -350 {lab=x2}
+C {devices/lab_wire.sym} 780 -370 0 0 {name=l7 sig_type=std_logic lab=x2}
+N 780 -420 788 -420 {lab=vssa}
+N 788 -420 788 -320 {lab=vssa}
+N 780 -320 788 -320 {lab=vssa}
+N 788 -320 788 -250 {lab=vssa}
+N 780 -290 780 -250 {lab=vssa}
+N 780 -460 880 -460 {lab=a_b}
+C {devices/lab_wire.sym} 850 -460 0 0 {name=l8 sig_type=std_logic lab=a_b}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -540 0 0 {name=M11 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -420 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 880 -540 880 -460 {lab=a_b}
+N 880 -460 880 -420 {lab=a_b}
+N 920 -620 920 -570 {lab=vdda}
+N 920 -540 928 -540 {lab=vdda}
+N 928 -620 928 -540 {lab=vdda}
+N 920 -510 920 -460 {lab=a}
+N 920 -460 920 -450 {lab=a}
+N 920 -390 920 -250 {lab=vssa}
+N 920 -420 928 -420 {lab=vssa}
+N 928 -420 928 -250 {lab=vssa}
+N 920 -460 1040 -460 {lab=a}
+C {devices/lab_wire.sym} 1000 -460 0 0 {name=l9 sig_type=std_logic lab=a}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -40 0 0 {name=M13 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 60 0 0 {name=M14 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 180 0 0 {name=M15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 180 0 0 {name=M16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 515 -40 515 140 {lab=en_b}
+N 515 140 515 180 {lab=en_b}
+N 515 180 540 180 {lab=en_b}
+N 515 -40 700 -40 {lab=en_b}
+N 700 60 700 180 {lab=clk}
+C {devices/lab_pin.sym} 700 60 0 0 {name=l10 sig_type=std_logic lab=clk}
+N 740 -130 740 -70 {lab=vdda}
+N 740 -40 748 -40 {lab=vdda}
+N 740 60 748 60 {lab=vdda}
+N 748 -130 748 -40 {lab=vdda}
+N 748 -40 748 60 {lab=vdda}
+N 740 -10 740 30 {lab=y1}
+C {devices/lab_wire.sym} 740 10 0 0 {name=l11 sig_type=std_logic lab=y1}
+N 580 150 580 120 {lab=b}
+N 580 120 740 120 {lab=b}
+N 740 90 740 120 {lab=b}
+N 740 120 740 140 {lab=b}
+N 740 140 740 150 {lab=b}
+N 580 210 580 350 {lab=vssa}
+N 580 180 588 180 {lab=vssa}
+N 588 180 588 350 {lab=vssa}
+N 740 210 740 350 {lab=vssa}
+N 740 180 748 180 {lab=vssa}
+N 748 180 748 350 {lab=vssa}
+N 740 140 1040 140 {lab=b}
+C {devices/lab_wire.sym} 900 140 0 0 {name=l12 sig_type=std_logic lab=b}
+
+T {NON-OVERLAP LATCH} 1020 -680 0 0 0.4 0.4 {}
+B 4 1020 -605 1370 335 {fill=false dash=5}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1060 -540 0 0 {name=M17 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -540 0 0 {name=M18 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 -420 0 0 {name=M19 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 -320 0 0 {name=M20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1040 -540 1040 -460 {lab=a}
+N 1040 -460 1040 -420 {lab=a}
+N 1040 -420 1240 -420 {lab=a}
+N 1185 -210 1185 -320 {lab=n2d}
+N 1185 -320 1185 -540 {lab=n2d}
+N 1185 -540 1240 -540 {lab=n2d}
+N 1185 -320 1240 -320 {lab=n2d}
+N 1080 -620 1080 -570 {lab=vdda}
+N 1080 -540 1088 -540 {lab=vdda}
+N 1088 -620 1088 -540 {lab=vdda}
+N 1280 -620 1280 -570 {lab=vdda}
+N 1280 -540 1288 -540 {lab=vdda}
+N 1288 -620 1288 -540 {lab=vdda}
+N 1080 -510 1080 -480 {lab=n1}
+N 1080 -480 1280 -480 {lab=n1}
+N 1280 -510 1280 -480 {lab=n1}
+N 1280 -480 1280 -460 {lab=n1}
+N 1280 -460 1280 -450 {lab=n1}
+N 1280 -390 1280 -350 {lab=x3}
+C {devices/lab_wire.sym} 1280 -370 0 0 {name=l13 sig_type=std_logic lab=x3}
+N 1280 -420 1288 -420 {lab=vssa}
+N 1288 -420 1288 -320 {lab=vssa}
+N 1280 -320 1288 -320 {lab=vssa}
+N 1288 -320 1288 -250 {lab=vssa}
+N 1280 -290 1280 -250 {lab=vssa}
+N 1280 -460 1400 -460 {lab=n1}
+C {devices/lab_wire.sym} 1350 -460 0 0 {name=l14 sig_type=std_logic lab=n1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1060 60 0 0 {name=M21 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 60 0 0 {name=M22 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 180 0 0 {name=M23 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 280 0 0 {name=M24 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1040 60 1040 140 {lab=b}
+N 1040 140 1040 180 {lab=b}
+N 1040 180 1240 180 {lab=b}
+N 1215 -170 1215 60 {lab=n1d}
+N 1215 60 1215 280 {lab=n1d}
+N 1215 60 1240 60 {lab=n1d}
+N 1215 280 1240 280 {lab=n1d}
+N 1080 -130 1080 30 {lab=vdda}
+N 1080 60 1088 60 {lab=vdda}
+N 1088 -130 1088 60 {lab=vdda}
+N 1280 -130 1280 30 {lab=vdda}
+N 1280 60 1288 60 {lab=vdda}
+N 1288 -130 1288 60 {lab=vdda}
+N 1080 90 1080 120 {lab=n2}
+N 1080 120 1280 120 {lab=n2}
+N 1280 90 1280 120 {lab=n2}
+N 1280 120 1280 140 {lab=n2}
+N 1280 140 1280 150 {lab=n2}
+N 1280 210 1280 250 {lab=x4}
+C {devices/lab_wire.sym} 1280 230 0 0 {name=l15 sig_type=std_logic lab=x4}
+N 1280 180 1288 180 {lab=vssa}
+N 1288 180 1288 280 {lab=vssa}
+N 1280 280 1288 280 {lab=vssa}
+N 1288 280 1288 350 {lab=vssa}
+N 1280 310 1280 350 {lab=vssa}
+N 1280 140 1400 140 {lab=n2}
+C {devices/lab_wire.sym} 1350 140 0 0 {name=l16 sig_type=std_logic lab=n2}
+
+T {PHASE DRIVERS} 1375 -680 0 0 0.4 0.4 {}
+B 4 1375 -605 1690 335 {fill=false dash=5}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1420 -540 0 0 {name=M25 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1420 -420 0 0 {name=M26 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1400 -540 1400 -460 {lab=n1}
+N 1400 -460 1400 -420 {lab=n1}
+N 1440 -620 1440 -570 {lab=vdda}
+N 1440 -540 1448 -540 {lab=vdda}
+N 1448 -620 1448 -540 {lab=vdda}
+N 1440 -510 1440 -460 {lab=phi1}
+N 1440 -460 1440 -450 {lab=phi1}
+N 1440 -390 1440 -250 {lab=vssa}
+N 1440 -420 1448 -420 {lab=vssa}
+N 1448 -420 1448 -250 {lab=vssa}
+N 1440 -460 1560 -460 {lab=phi1}
+C {devices/lab_wire.sym} 1510 -460 0 0 {name=l17 sig_type=std_logic lab=phi1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 -540 0 0 {name=M27 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1580 -420 0 0 {name=M28 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1560 -540 1560 -460 {lab=phi1}
+N 1560 -460 1560 -420 {lab=phi1}
+N 1600 -620 1600 -570 {lab=vdda}
+N 1600 -540 1608 -540 {lab=vdda}
+N 1608 -620 1608 -540 {lab=vdda}
+N 1600 -510 1600 -460 {lab=phi1_b}
+N 1600 -460 1600 -450 {lab=phi1_b}
+N 1600 -390 1600 -250 {lab=vssa}
+N 1600 -420 1608 -420 {lab=vssa}
+N 1608 -420 1608 -250 {lab=vssa}
+N 1600 -460 1720 -460 {lab=phi1_b}
+C {devices/lab_wire.sym} 1690 -460 0 0 {name=l18 sig_type=std_logic lab=phi1_b}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1420 60 0 0 {name=M29 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1420 180 0 0 {name=M30 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1400 60 1400 140 {lab=n2}
+N 1400 140 1400 180 {lab=n2}
+N 1440 -130 1440 30 {lab=vdda}
+N 1440 60 1448 60 {lab=vdda}
+N 1448 -130 1448 60 {lab=vdda}
+N 1440 90 1440 140 {lab=phi2}
+N 1440 140 1440 150 {lab=phi2}
+N 1440 210 1440 350 {lab=vssa}
+N 1440 180 1448 180 {lab=vssa}
+N 1448 180 1448 350 {lab=vssa}
+N 1440 140 1560 140 {lab=phi2}
+C {devices/lab_wire.sym} 1510 140 0 0 {name=l19 sig_type=std_logic lab=phi2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 60 0 0 {name=M31 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1580 180 0 0 {name=M32 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1560 60 1560 140 {lab=phi2}
+N 1560 140 1560 180 {lab=phi2}
+N 1600 -130 1600 30 {lab=vdda}
+N 1600 60 1608 60 {lab=vdda}
+N 1608 -130 1608 60 {lab=vdda}
+N 1600 90 1600 140 {lab=phi2_b}
+N 1600 140 1600 150 {lab=phi2_b}
+N 1600 210 1600 350 {lab=vssa}
+N 1600 180 1608 180 {lab=vssa}
+N 1608 180 1608 350 {lab=vssa}
+N 1600 140 1720 140 {lab=phi2_b}
+C {devices/lab_wire.sym} 1690 140 0 0 {name=l20 sig_type=std_logic lab=phi2_b}
+
+T {DELAY PAIRS (non-overlap)} 1700 -680 0 0 0.4 0.4 {}
+T {Minimum devices into 2u x 2u MIM loads set the delay, about 1.4 ns at tt.
+The devices that are off in power-down are short NMOS or long PMOS.} 1700 -650 0 0 0.2 0.2 {}
+B 4 1700 -605 2200 335 {fill=false dash=5}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1740 -540 0 0 {name=M33 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1740 -420 0 0 {name=M34 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1720 -540 1720 -460 {lab=phi1_b}
+N 1720 -460 1720 -420 {lab=phi1_b}
+N 1760 -620 1760 -570 {lab=vdda}
+N 1760 -540 1768 -540 {lab=vdda}
+N 1768 -620 1768 -540 {lab=vdda}
+N 1760 -510 1760 -460 {lab=k1}
+N 1760 -460 1760 -450 {lab=k1}
+N 1760 -390 1760 -250 {lab=vssa}
+N 1760 -420 1768 -420 {lab=vssa}
+N 1768 -420 1768 -250 {lab=vssa}
+N 1760 -460 1870 -460 {lab=k1}
+N 1870 -460 1960 -460 {lab=k1}
+C {devices/lab_wire.sym} 1840 -460 0 0 {name=l21 sig_type=std_logic lab=k1}
+N 1870 -460 1870 -330 {lab=k1}
+N 1870 -270 1870 -250 {lab=vssa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1980 -540 0 0 {name=M35 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 -420 0 0 {name=M36 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1960 -540 1960 -460 {lab=k1}
+N 1960 -460 1960 -420 {lab=k1}
+N 2000 -620 2000 -570 {lab=vdda}
+N 2000 -540 2008 -540 {lab=vdda}
+N 2008 -620 2008 -540 {lab=vdda}
+N 2000 -510 2000 -460 {lab=n1d}
+N 2000 -460 2000 -450 {lab=n1d}
+N 2000 -390 2000 -250 {lab=vssa}
+N 2000 -420 2008 -420 {lab=vssa}
+N 2008 -420 2008 -250 {lab=vssa}
+N 2000 -460 2110 -460 {lab=n1d}
+N 2110 -460 2225 -460 {lab=n1d}
+C {devices/lab_wire.sym} 2080 -460 0 0 {name=l22 sig_type=std_logic lab=n1d}
+N 2110 -460 2110 -330 {lab=n1d}
+N 2110 -270 2110 -250 {lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 1870 -300 0 0 {name=C1 model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2110 -300 0 0 {name=C2 model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+N 2225 -460 2225 -170 {lab=n1d}
+N 2225 -170 1215 -170 {lab=n1d}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1740 60 0 0 {name=M37 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1740 180 0 0 {name=M38 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1720 60 1720 140 {lab=phi2_b}
+N 1720 140 1720 180 {lab=phi2_b}
+N 1760 -130 1760 30 {lab=vdda}
+N 1760 60 1768 60 {lab=vdda}
+N 1768 -130 1768 60 {lab=vdda}
+N 1760 90 1760 140 {lab=k2}
+N 1760 140 1760 150 {lab=k2}
+N 1760 210 1760 350 {lab=vssa}
+N 1760 180 1768 180 {lab=vssa}
+N 1768 180 1768 350 {lab=vssa}
+N 1760 140 1870 140 {lab=k2}
+N 1870 140 1960 140 {lab=k2}
+C {devices/lab_wire.sym} 1840 140 0 0 {name=l23 sig_type=std_logic lab=k2}
+N 1870 140 1870 270 {lab=k2}
+N 1870 330 1870 350 {lab=vssa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1980 60 0 0 {name=M39 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 180 0 0 {name=M40 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1960 60 1960 140 {lab=k2}
+N 1960 140 1960 180 {lab=k2}
+N 2000 -130 2000 30 {lab=vdda}
+N 2000 60 2008 60 {lab=vdda}
+N 2008 -130 2008 60 {lab=vdda}
+N 2000 90 2000 140 {lab=n2d}
+N 2000 140 2000 150 {lab=n2d}
+N 2000 210 2000 350 {lab=vssa}
+N 2000 180 2008 180 {lab=vssa}
+N 2008 180 2008 350 {lab=vssa}
+N 2000 140 2110 140 {lab=n2d}
+N 2110 140 2260 140 {lab=n2d}
+C {devices/lab_wire.sym} 2080 140 0 0 {name=l24 sig_type=std_logic lab=n2d}
+N 2110 140 2110 270 {lab=n2d}
+N 2110 330 2110 350 {lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 1870 300 0 0 {name=C3 model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2110 300 0 0 {name=C4 model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+N 2260 140 2260 -210 {lab=n2d}
+N 2260 -210 1185 -210 {lab=n2d}
+
+N 2340 -540 2390 -540 {lab=phi1}
+C {devices/lab_pin.sym} 2340 -540 0 0 {name=l25 sig_type=std_logic lab=phi1}
+N 2340 -500 2390 -500 {lab=phi1_b}
+C {devices/lab_pin.sym} 2340 -500 0 0 {name=l26 sig_type=std_logic lab=phi1_b}
+N 2340 60 2390 60 {lab=phi2}
+C {devices/lab_pin.sym} 2340 60 0 0 {name=l27 sig_type=std_logic lab=phi2}
+N 2340 100 2390 100 {lab=phi2_b}
+C {devices/lab_pin.sym} 2340 100 0 0 {name=l28 sig_type=std_logic lab=phi2_b}
