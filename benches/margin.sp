@@ -18,6 +18,11 @@ vweak weak_return vssa 0
 .save i(vweak)
 
 .include harness.inc
+
+* The normal read at slow with this pattern stopped with a time step too small at 1.447 us, in
+* the shift, with the harness's tolerances. Tenfold tighter abstol and vntol ran it through in
+* the same CPU time, and so did the Sparse solver (35% more) and a 0.25 ns step limit (13% more).
+.option abstol=1e-13 vntol=1e-7
 .param tstop=1.52u margin_mode=1 weak_fraction=0.61 damaged_fraction=0.42
 .param e0=1 e1=0 e2={margin_mode == 1 ? 0 : 1} e3=1 e4=0 e5={margin_mode == 2 ? 1 : 0} e6=0 e7=1
 .param spread2=0 spread5=0

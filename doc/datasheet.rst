@@ -185,7 +185,7 @@ fuse material, the sense current and the supply in the same way.
    * - 1
      - 0
      - margin-low
-     - ``mid - step``
+     - ``max(mid - step, c_ri + 1)``
 
 Here ``step = max(1, floor((c_rb - c_ri - 1) / 4))`` codes. A replica window under two codes sets
 cal_fail and reads at ``mid`` in every mode. The read-back check of the replicas holds in every
@@ -196,12 +196,15 @@ in tap pitches (vdda/32, 33.75 to 41.25 mV). The blown spread ends at 0.75 of th
 this step the raised threshold stays at least 0.375 pitch under that end for every c_rb from 5 to
 15, wherever rb lies within its code. The step also moves VREF by 40 mV or more at the three
 corners (two codes of 37.5 mV at tt, three of 33.75 mV at slow, one of 41.25 mV at fast), so that
-a fuse between the normal and a margin threshold can lie 20 mV from both. The lowered threshold
-moves by the same number of codes, which keeps it at or above c_ri.
+a fuse between the normal and a margin threshold can lie 20 mV from both. That holds at the three
+corners only: where c_rb is 8 or less below 1.28 V the step is one code of under 40 mV (33.75 mV
+at two of the crossings below). The lowered threshold moves by the same number of codes but stays
+above c_ri, whose tap lies under the intact replica, so that ri still reads back 0. With a replica
+window of two or three codes this leaves margin-low at the mid code.
 
-The pins pass a two-flop synchroniser while the sequence waits for pg, and the mode is held from
-the third rising clk edge after pg rises until pg falls. They must be stable from the rise of pg
-to that edge. A change while pg is high takes effect at the next power-up (logic bench). No mode
+The pins pass a two-flop synchroniser from the first rising clk edge after pg rises, and the mode
+is taken at the fourth edge and held until pg falls. They must be stable from the rise of pg to
+that edge. A change while pg is high takes effect at the next power-up (logic bench). No mode
 adds a cycle: valid rises 72 edges after pg in every mode, 1435 ns at 50 MHz (row
 margin_valid_time at slow on transistors).
 
@@ -1710,6 +1713,14 @@ Known limits
   blocks, because the kit's standard cells are minimum-length devices. Where the chip's standby
   budget cannot take it, vddd should come from a switched logic domain that is off while pg is
   low. The reader needs no state across power-down.
+- Margin-high places the raised threshold at least 0.375 pitch (12.7 to 15.5 mV) under the low
+  end of the blown spread only where rb lies just above its code's tap, which an ibias inside its
+  range can bring about at every c_rb. There a latch offset of 3 sigma on the data slice against
+  3 sigma on rb reads a 15 kohm blown fuse as 0 in margin-high, so a good part fails the screen
+  (chip model at tt with the sense current at 9.6 uA, and at slow at 8.5 to 8.65 uA). The rows
+  run at 10 uA, where the window is 20.3 mV at tt. A step with room for that offset leaves one
+  code at tt, where no fuse could then lie 20 mV from both thresholds, and the step follows the
+  rows (design review, margin modes).
 - The chip model leaves out the effect of ripple on the sense current and on the latch, and takes
   one latch offset distribution for every level.
 - The controller's flow times the routed design on one extraction of nominal parasitics at both

@@ -470,3 +470,70 @@ remaining block, so the rows that cover them run on the extracted core.
 Every row named in this table ran in the CI run of ``make test`` on a clean clone of 2026-12-23,
 which ended in SIGNOFF PASS for signoff/lomtrim.toml and for the configuration of every drawn block.
 The whole read at 4 MHz (R6-3) and the paired CPU runs (R6-5) ran outside CI on the same day.
+
+Review of the margin modes
+--------------------------
+
+The margin modes change the controller's read code, so a reviewer who had no part in them read
+the requirement, the datasheet's section on them, the controller, the margin bench, its rows, the
+model bench and the logic bench, and ran copies of the logic bench and the controller's testbench
+in Icarus with cases of their own. The read-code arithmetic (no code past c_rb or under c_ri, no
+wrap outside a short window), the mode cases of the benches and the planted fault were found
+sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R8-1
+     - Just above a c_rb step the raised threshold lies only 0.375 pitch under the blown spread's
+       low end. On the chip model at tt with the sense current at 9.6 uA (c_rb 10, code 7, VREF
+       278.7 mV), a latch offset of +3 sigma on the data slices and -3 sigma on rb puts the trip
+       point at 286.5 mV, above the 15 kohm fuses' 286.3 mV, so they read 0 in margin-high and a
+       good part fails the screen; at slow it happens from 8.5 to 8.65 uA.
+     - serious
+     - None in the rule. A step with room for a 3 sigma offset at every position of rb leaves one
+       code (37.5 mV) at tt, where no fuse can lie 20 mV from both thresholds as the margin rows
+       require, so the step follows the rows. The limit is stated in the datasheet's known
+       limits.
+     - Not in CI. The reviewer's copy of the logic bench with the model's sense current scaled.
+   * - R8-2
+     - The margin synchroniser's first flop was cleared by pg and saw the live pins at D, with
+       pg's recovery not timed, so a pg released next to the first clk edge could leave it at 00
+       while pg_meta rose: with the pins at 11, pg 0.1 ns before the edge and 0.2 ns of reset
+       skew, the read ran as a normal one.
+     - moderate
+     - Its D is held at 00 until pg_meta is high, so it sees its reset value on the releasing
+       edge as every other flop does, and the mode is taken in step 1. The datasheet's stability
+       window runs to the fourth edge.
+     - By reading the RTL (Icarus has no metastability). Logic bench and the controller's
+       testbench on the RTL and the synthesised netlist for the modes themselves.
+   * - R8-3
+     - The normal read of the margin bench at slow with the committed fractions (0.54, 0.36)
+       stopped with a time step too small at 1.447 us and printed no word, cal_fail or valid
+       time, while the datasheet quoted its vref and threshold.
+     - moderate
+     - The margin deck sets abstol 1e-13 A and vntol 1e-7 V, with which the same run went through
+       in the same time (design failures). The slow figures come from runs that completed.
+     - margin_reads_slow, margin_between_slow, margin_calibrates_slow, margin_valid_time in CI.
+   * - R8-4
+     - The step reaches 40 mV only at the three corners: at c_rb 8 or less below 1.28 V it is one
+       code of under 40 mV (c_rb 6 at ff, 1.08 V, 105 C and c_rb 8 at fs, 1.08 V, 105 C, both
+       33.75 mV), so no fuse there can lie 20 mV from both thresholds.
+     - moderate
+     - The datasheet states that the 20 mV holds at the three corners only, and its crossing
+       table gives each crossing's codes.
+     - The margin rows at the three corners; make crossings for the crossings.
+   * - R8-5
+     - With codes 3 and 5, margin-low read at mid - step = 3 = c_ri, whose tap lies under ri, so
+       ri read back 1 and cal_fail rose on a part that passes the other modes.
+     - minor
+     - The lowered code stays at least one above c_ri, which leaves margin-low at the mid code for
+       replica windows of two or three codes.
+     - Logic bench (codes 3 and 5 in each margin mode) and the controller's testbench (codes 1
+       and 3, margin-low).

@@ -121,9 +121,28 @@ Controller and co-simulation
   D pins of the margin synchroniser's first flops unconstrained. Unlike pg, which only clears
   flops, the margin pins feed D. Fix: an input budget of half the period on both pins, with no
   false path (flow/lomtrim_ctrl.sdc).
+- **Margin pins taken on the edge that releases pg.** The first synchroniser flop of the margin
+  pins was cleared by pg and saw the live pins at D, so a pg released next to a clk edge could
+  leave it at its reset value while pg_meta rose, and a margin read then ran as a normal one
+  with no flag (found in review, shown in Icarus with 0.2 ns of reset skew). Fix: its D is held
+  at 00 until pg_meta is high, as every other flop sees its reset value on that edge, and the
+  mode is taken in step 1.
+- **Margin-low below the intact replica.** With a replica window of two or three codes and c_ri
+  above 0, the lowered code reached c_ri, whose tap lies under ri, so ri read back 1 and
+  cal_fail rose on a part that passes the other modes (codes 3 and 5, found in review). Fix:
+  the lowered code stays at least one above c_ri.
 
 Benches and simulator
 ---------------------
+
+- **Margin bench stopped at slow.** The normal read of the margin pattern at slow, with the weak
+  and damaged fuses at 0.54 and 0.36 of the blown replica, stopped with a time step too small at
+  1.447 us, during the shift, and gave no figure; the same run at 0.52 and 0.35 had gone
+  through, and the datasheet first quoted the stopped run's vref. With the same deck, abstol
+  1e-13 A and vntol 1e-7 V ran through in the same 115 s, the Sparse solver in 156 s and a
+  0.25 ns step limit in 130 s, each with the word right. Fix: the margin deck sets the tighter
+  abstol and vntol. The other whole-circuit decks keep the harness's settings, since each change
+  of them has moved such stops between runs before.
 
 - **Time step capped by the print step.** ngspice limits its step to the tran print step, so
   ``tran 20p`` gave 74,645 points and a shift bench of 280 ns took 105 s. Fix: a print step of

@@ -48,9 +48,9 @@ set_output_delay {*}$outside -clock_fall -min 0 -add_delay $data_outputs
 
 # POWER-GOOD
 # pg is asynchronous and clears every flop. Its release is taken by the two-flop synchroniser,
-# and every other flop but the first of the margin synchroniser sees its reset value at D until
-# pg_sync rises, so no path from pg needs a recovery, removal or data check. Its arrival is there
-# only so that every input has one.
+# and every other flop sees its reset value at D until pg_meta or pg_sync rises, so no path from
+# pg needs a recovery, removal or data check. Its arrival is there only so that every input has
+# one.
 set_input_delay {*}$outside 0 [get_ports pg]
 set_false_path -from [get_ports pg]
 
@@ -58,7 +58,7 @@ set_false_path -from [get_ports pg]
 # margin and margin_high are static pins of the logic domain, taken by a two-flop synchroniser
 # while the sequence waits for power-good and held in the mode register from then on. They are
 # timed as if the chip's logic launched them on clk with half the period, which they need only
-# where a tester drives them synchronously.
+# where a tester drives them synchronously. Their first flop takes them only once pg_meta is high.
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {margin margin_high}]
 set_input_delay {*}$outside -max 10 [get_ports {margin margin_high}]
 set_input_delay {*}$outside -min 0 [get_ports {margin margin_high}]

@@ -180,13 +180,15 @@ module logic_tb;
     endfunction
 
     // Read code of each mode: the mid code, moved by (span - 1) / 4 codes and at least one in
-    // a margin mode, and the mid code alone where the window is short.
+    // a margin mode, lowered no further than one code above c_ri, and the mid code alone where
+    // the window is short.
     function automatic int read_code_of(input int ri, input int rb, input int read_mode);
         int mid = (ri + rb) / 2;
         int span = rb - ri;
         int step = span < 5 ? 1 : (span - 1) / 4;
         if (read_mode == NORMAL || span < 2) return mid;
-        return read_mode == RAISED ? mid + step : mid - step;
+        if (read_mode == RAISED) return mid + step;
+        return mid - step > ri ? mid - step : ri + 1;
     endfunction
 
     task automatic predict();
@@ -485,11 +487,16 @@ module logic_tb;
             set_offsets(-3.0, 3.0);
             run_read({name, " offsets data -3, replicas +3 sigma"}, 1'b0, 1'b1);
 
-            // Codes 0 and 2 read at code 2 raised and 0 lowered, which leaves rb above and ri
-            // under VREF. Codes one apart fail the part and read at the mid code.
+            // Codes 0 and 2 read at code 2 raised and 1 lowered, which leaves rb above and ri
+            // under VREF, and so do codes 3 and 5 at codes 5 and 4. Codes one apart fail the
+            // part and read at the mid code.
             set_pattern();
             chip.core.r_fuse[RB] = fuse_at(between_taps(2));
             run_read({name, " codes 0 and 2"}, 1'b0, 1'b0);
+            set_pattern();
+            chip.core.r_fuse[RI] = fuse_at(between_taps(3));
+            chip.core.r_fuse[RB] = fuse_at(between_taps(5));
+            run_read({name, " codes two apart"}, 1'b0, 1'b0);
             set_pattern();
             chip.core.r_fuse[RI] = fuse_at(between_taps(3));
             chip.core.r_fuse[RB] = fuse_at(between_taps(4));

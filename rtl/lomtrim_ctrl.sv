@@ -46,7 +46,7 @@ module lomtrim_ctrl (
     localparam logic [3:0] TRIAL_MSB     = 4'b1000;
 
     // POWER-GOOD SYNCHRONISER
-    // Every flop is cleared by pg itself. Apart from pg_meta and mode_pins, each one sees its
+    // Every flop is cleared by pg itself. Apart from pg_meta, each one sees its
     // reset value at D until pg_sync rises (q_ri and q_rb are 0 while the slices
     // are off), so the asynchronous release of pg cannot upset it.
     logic pg_meta, pg_sync;
@@ -79,10 +79,9 @@ module lomtrim_ctrl (
             step <= step_next;
 
     // MARGIN MODE
-    // The pins pass a two-flop synchroniser while the sequence waits in step 0, and the
-    // mode is held from step 1 until pg falls, so a change while pg is high waits for the
-    // next power-up. mode_pins may resolve late when pg is released next to an edge, and
-    // is read two edges later.
+    // The pins pass a two-flop synchroniser once pg_meta is high, so that mode_pins sees
+    // its reset value at D on the edge that releases pg, and the mode is taken in step 1
+    // and held until pg falls. A change while pg is high waits for the next power-up.
     logic [1:0] mode_pins, mode_seen;
     logic       margin_read, margin_raise;
 
@@ -93,9 +92,9 @@ module lomtrim_ctrl (
             margin_read  <= 1'b0;
             margin_raise <= 1'b0;
         end else begin
-            mode_pins <= {margin, margin_high};
+            mode_pins <= pg_meta ? {margin, margin_high} : 2'b00;
             mode_seen <= mode_pins;
-            if (step == 7'd0)
+            if (step == SETTLE_FIRST)
                 {margin_read, margin_raise} <= mode_seen;
         end
 
@@ -192,21 +191,24 @@ module lomtrim_ctrl (
     // pitch for every c_rb from 5 to 15 wherever rb lies within its code. It moves 40 mV or
     // more at the three corners (two codes of 37.5 mV at tt, three at slow, one of 41.25 mV
     // at fast), so a fuse between two thresholds can lie 20 mV from both. Lowered, it moves
-    // by the same codes and stays at or above c_ri. A window under two codes sets cal_fail
-    // and reads at the mid code.
-    logic [3:0] mid_code, span, margin_step, read_code;
+    // by the same codes but stays above c_ri, whose tap lies under ri. A window under two
+    // codes sets cal_fail and reads at the mid code.
+    logic [3:0] mid_code, span, margin_step, lowered, read_code;
 
     assign mid_code    = code_sum[4:1];
     assign span        = rb_code - ri_code;
     assign margin_step = span < 4'd5 ? 4'd1 : (span - 4'd1) >> 2;
+    assign lowered     = mid_code - margin_step;
 
     always_comb
         if (!margin_read || window_short)
             read_code = mid_code;
         else if (margin_raise)
             read_code = mid_code + margin_step;
+        else if (lowered > ri_code)
+            read_code = lowered;
         else
-            read_code = mid_code - margin_step;
+            read_code = ri_code + 4'd1;
 
     always_ff @(posedge clk or negedge pg)
         if (!pg) begin

@@ -329,7 +329,8 @@ module ctrl_tb;
         run_read("slow, margin-low", 1.08, 0.003, 0.582, 0, 15, 4, 1'b0, 9.5);
         run_read("fast, margin-low", 1.32, 0.005, 0.25, 0, 5, 1, 1'b0, 12.0);
         run_read("ri above first taps, margin-low", 1.2, 0.06, 0.4, 1, 10, 3, 1'b0, 19.5);
-        run_read("two codes apart, margin-low", 1.2, 0.004, 0.1, 0, 2, 0, 1'b0, 3.0);
+        run_read("two codes apart, margin-low", 1.2, 0.004, 0.1, 0, 2, 1, 1'b0, 3.0);
+        run_read("codes 1 and 3, margin-low", 1.2, 0.06, 0.15, 1, 3, 2, 1'b0, 3.0);
         run_read("one code apart, margin-low", 1.2, 0.004, 0.07, 0, 1, 0, 1'b1, 3.0);
         margin = 1'b0;
 

@@ -91,6 +91,10 @@ crossings, the ripple sweep and the model's yield run.
 | Latch offset sigma, untrimmed, extracted slice | 8 mV | 2.29 mV (3.36 mV at the rb level, slow) | offset, tt, 30 samples |
 | Sense window | 40 mV | 90.0 mV | window, fast |
 | Model code against transistors | 1 code | 0 | model, every corner |
+| Margin modes: every bit right, weak blown and damaged intact fuses read as their mode decides | 0 errors | 0 | margin, every corner, three modes |
+| Margin modes: those fuses from both thresholds that they lie between | 20 mV | 20.2 mV | margin, fast |
+| Model code against transistors in every mode | 0 codes | 0 | model, every corner |
+| Logic bench mode cases | 0 failures | 0 | logic, Icarus |
 | Controller reset, no unknown output | 0 | 0 | reset, Icarus |
 | Logic bench around the chip model | 0 failures | 0 | logic, Icarus, three corners' parameters |
 | Controller in the stock OpenROAD flow: routing and antenna violations | 0 | 0 | flow |
