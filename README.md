@@ -57,7 +57,7 @@ fuse must lie further above it to read 1, and in margin-low it is lowered, so an
 lie further below it to read 0. Both come from the same calibration as a normal read: the code
 moves from the mid code by `max(1, floor((c_rb - c_ri - 1) / 4))`, a quarter of the replica span,
 which keeps the raised threshold under the low end of the blown spread and moves VREF by at least
-40 mV at the three corners. The mode pins are taken in the first three clk cycles after pg rises
+40 mV at the three corners. The mode pins are taken at the fourth clk edge after pg rises
 and held until pg falls, and no mode lengthens the read. On the extracted core the thresholds are
 10.25, 13.97 and 6.53 kohm at tt (normal, margin-high, margin-low, as fuse resistance at the
 corner), and every word reads right in every mode at every corner (datasheet, Margin modes).
