@@ -1401,7 +1401,7 @@ read code 4, with every word still right. The planted fault tests/faults/overran
 takes the overrange decision from ri and fails 8 checks (rb open and rb above the overrange tap at
 every corner, and the two pg falls with cal_fail high). The mode cases' failures are counted apart
 (figure mode_failures, row logic_modes), and the planted fault tests/faults/margin_pins.patch,
-which takes the two mode pins in swapped order, fails 48 of their checks: every margin-low read
+which takes the two mode pins in swapped order, fails 45 of their checks: every margin-low read
 runs as a normal one.
 
 Planted faults
