@@ -194,7 +194,7 @@ mode, so cal_fail also rises when a replica itself fails the moved threshold.
 We chose the step from the tap pitch and the spreads. ``c_rb - c_ri`` is the blown replica's level
 in tap pitches (vdda/32, 33.75 to 41.25 mV). The blown spread ends at 0.75 of the replica, and with
 this step the raised threshold stays at least 0.375 pitch under that end for every c_rb from 5 to
-15, wherever rb lies within its code. The step also moves VREF by 40 mV or more at the three
+15, wherever rb lies within its code, before any latch offset (see Known limits). The step also moves VREF by 40 mV or more at the three
 corners (two codes of 37.5 mV at tt, three of 33.75 mV at slow, one of 41.25 mV at fast), so that
 a fuse between the normal and a margin threshold can lie 20 mV from both. That holds at the three
 corners only: where c_rb is 8 or less below 1.28 V the step is one code of under 40 mV (33.75 mV
@@ -301,8 +301,8 @@ distances from VREF of the data fuses at the two ends of the blown and of the in
 
 In every mode at every corner the whole word read right with cal_fail low. The margin-high window
 to the blown spread's low end is 20.3 mV at tt, half of the 40 mV that the window row holds in a
-normal read. That is the cost of a two-code step at tt: one code (37.5 mV) would leave no room for a fuse
-20 mV from both thresholds.
+normal read. That is the cost of a two-code step at tt: one code (37.5 mV) would leave no room
+for a fuse 20 mV from both thresholds.
 
 The margin bench's pattern holds both ends of both spreads, a weak blown fuse (d2) halfway between
 the normal and the raised threshold, and a damaged intact fuse (d5) halfway between the lowered
@@ -347,7 +347,10 @@ synthesised netlist.
 
 Thresholds at the nine crossings of ``make crossings`` (crossings/lomtrim_crossings.toml, the
 margin bench in the three modes with the typical corner's fuses between the thresholds, extracted
-core, run of 2026-12-24). Each cell gives the read code, then the threshold as the fuse resistance
+core, run of 2026-12-24). That run came before the mode synchroniser was changed to start on
+pg_meta and before the margin deck's tighter tolerances, and was not repeated: neither change
+moves a read code where c_ri is 0 and the replica window is five codes or more, as at every
+crossing here. Each cell gives the read code, then the threshold as the fuse resistance
 at the crossing and as nominal rhigh, in kohm. The windows are those of margin-high to the blown
 spread's low end and of margin-low to the intact spread's high end.
 
