@@ -538,7 +538,7 @@ some cells have no layout. On the whole reader it stands only beside the standby
 also holds the synthesised controller's standard-cell netlists for logic_leakage; their analog
 current is the extracted core's, as the Source column says. Margins are in the row's unit, and
 stretch rows gate nothing. doc/electrical_table.tcl (``make electrical-table``) generated the
-table from the spec tables that ``signoff run`` left in the CI run on a clean clone of 2026-12-23,
+table from the spec tables that ``signoff run`` left in the CI run on a clean clone of 2026-12-24,
 which ended in SIGNOFF PASS for every configuration.
 
 .. include:: electrical_table.rst
@@ -997,7 +997,7 @@ Standby current
 ---------------
 
 In power-down at fast the analog blocks draw 157.3 nA (limit 200 nA), from vdda and, for sout's
-level shifter, from vddd, and the controller draws 3183 nA from vddd. The controller's supply is
+level shifter, from vddd, and the controller draws 3940 nA from vddd. The controller's supply is
 measured apart.
 
 The standby bench reads the current as the charge drawn from vdda and the level shifter's vddd
@@ -1047,13 +1047,13 @@ buffer at fast against 3.3 nA with the input low.
 
 The controller's own leakage is reported on its synthesised netlist (stretch row logic_leakage).
 Yosys maps rtl/lomtrim_ctrl.sv onto the kit's standard cells with the typical Liberty, which gives
-241 cells of 27 kinds, 45 of them flops, with 2594 transistors. logic/spice.tcl writes that netlist
+319 cells of 25 kinds, 51 of them flops, with 3192 transistors. logic/spice.tcl writes that netlist
 as SPICE on the kit's standard-cell netlists. After the transient, the standby bench re-reads the
 deck with the synthesised controller in place of the reader and takes an operating point, so the
 transistors never slow the transient. The controller has a supply source of its own at vddd, with pg
-low through 1 kohm, clk stopped low through 50 ohm and q_ri and q_rb low through 1.5 kohm. The
-figure is the current of that source. From ``signoff sim signoff/lomtrim.toml standby`` on
-2026-12-23, one corner at a time, on the kit's standard-cell schematics with no wiring:
+low through 1 kohm, clk stopped low through 50 ohm, q_ri and q_rb low through 1.5 kohm and the
+margin pins low through 1 kohm. The figure is the current of that source. From the CI run on a
+clean clone of 2026-12-24, on the kit's standard-cell schematics with no wiring:
 
 .. list-table::
    :header-rows: 1
@@ -1061,15 +1061,17 @@ figure is the current of that source. From ``signoff sim signoff/lomtrim.toml st
    * - Corner
      - i_logic_na (nA)
    * - tt, 1.2 V, 27 C
-     - 36.7
+     - 46.0
    * - slow, 1.08 V, -40 C
-     - 3.66
+     - 4.60
    * - fast, 1.32 V, 105 C
-     - 3183
+     - 3940
 
-With vddd at 1.08 V the controller draws 2644 nA at fast. The 1 Tohm shunt adds 1.7 to 2.1 nA to
+With vddd at 1.08 V the controller draws 3276 nA at fast. The margin modes' synchroniser, mode
+register and read-code arithmetic took the controller from 241 to 319 cells and its leakage at
+fast from 3183 nA (CI run of 2026-12-23). The 1 Tohm shunt adds 1.7 to 2.1 nA to
 every figure (operating points with 1 and 10 Tohm), which is half of the slow one. The kit's cells are
-built from minimum-length devices throughout, and at fast the controller draws 20 times the current
+built from minimum-length devices throughout, and at fast the controller draws 25 times the current
 of the analog blocks.
 
 Leakage budget
@@ -1257,11 +1259,11 @@ the platform ihp-sg13g2, from Yosys to the routed and filled layout and its GDS,
 detailed router's checker on the final database, fill cells included) and antenna violations, and
 times it in OpenSTA with the slow (sg13g2_stdcell_slow_1p08V_125C) and the fast
 (sg13g2_stdcell_fast_1p32V_m40C) Liberty, one corner to a session, on the flow's extracted
-parasitics with derates of 0.95 early and 1.05 late. The table is from the run ``signoff sim
-signoff/lomtrim.toml flow --corner tt`` of 2026-12-24 on the controller with its margin modes, with
-other simulations on the machine. The clock figures and the paragraph under the table are from the
-same command on 2026-12-23, before the margin modes, alone on the machine, and were not measured
-again.
+parasitics with derates of 0.95 early and 1.05 late. The table is from the bench flow in the CI
+run on a clean clone of 2026-12-24, on the controller with its margin modes, with the other
+benches running beside it. The clock figures and the paragraph under the table are from ``signoff
+sim signoff/lomtrim.toml flow --corner tt`` on 2026-12-23, before the margin modes, alone on the
+machine, and were not measured again.
 
 .. list-table::
    :header-rows: 1
@@ -1269,24 +1271,24 @@ again.
    * - Figure
      - Result
    * - Cells after synthesis (typical Liberty)
-     - 367, of which 51 flip-flops; 5,613 um2
+     - 466, of which 51 flip-flops; 6,590 um2
    * - Cells after routing, without fill
-     - 416 (ten clock buffers, nine clock inverters, 46 buffers of the port and timing repair);
-       6,018 um2
+     - 503 (ten clock buffers, nine clock inverters, 57 buffers of the port and timing repair);
+       6,824 um2
    * - Core, die
-     - 15,747 um2, 161.6 x 161.6 um
+     - 18,099 um2, 172.2 x 172.2 um
    * - Utilisation of the core
      - 38%
    * - Routing DRC and antenna violations (row flow_violations)
      - 0 and 0
    * - Worst setup slack, slow and fast (row flow_setup_slack)
-     - 4.134 ns and 4.528 ns
+     - 4.179 ns and 4.545 ns
    * - Worst hold slack, slow and fast (row flow_hold_slack)
-     - 0.369 ns and 0.125 ns
+     - 0.367 ns and 0.123 ns
    * - Clock latency and skew at slow (2026-12-23)
      - 0.39 to 0.44 ns, 0.05 ns
    * - Time of the run, 2 threads
-     - 174 s wall, 160 s CPU
+     - 238 s wall, 230 s CPU
 
 The flow's own final timing agreed within 6 ps (4.173 ns setup and 0.117 ns hold). The worst
 setup paths run from the code flops to their ports, checked against the next falling edge, and
@@ -1500,6 +1502,11 @@ used. The 150 mV opposite-phase ripple row, a stretch row of the project's, left
 ``make ripple-sweep``, and the replica fault aims at a row of the model bench at tt alone
 (model_window_typical), so it reruns one corner where it ran three.
 
+The margin modes added nine whole reads (the margin bench, 1,045 s summed and 125 s at the
+longest in the CI run on a clean clone of 2026-12-24) and two more calibrations on transistors
+to each run of the model bench (1,146 s summed over its three corners against 826 s), and that CI
+run took 40.5 minutes. The table below is from the run before them.
+
 CPU of each bench in the CI run of ``make test`` on a clean clone of 2026-12-23, which took 32.1
 minutes on eight cores. ``signoff run`` runs eight decks at once, each one ngspice process on one
 thread; the model bench is a script that runs its decks one after another, and the flow is the
@@ -1712,7 +1719,7 @@ Known limits
   this apart.
 - At tt the blown replica sits 7 mV above tap 10, so a latch offset of +3 sigma on rb gives c_rb 9
   and the read code 4 (logic bench). Every word stays right.
-- The controller on vddd leaks 3.2 uA at fast in power-down (36.7 nA at tt), 20 times the analog
+- The controller on vddd leaks 3.9 uA at fast in power-down (46.0 nA at tt), 25 times the analog
   blocks, because the kit's standard cells are minimum-length devices. Where the chip's standby
   budget cannot take it, vddd should come from a switched logic domain that is off while pg is
   low. The reader needs no state across power-down.

@@ -11,7 +11,8 @@ proc fail {message} {
 }
 
 # SPEC ROWS
-# name, about and figure of every [[spec]] in a configuration and the files it includes.
+# name, about and figure of every [[spec]] in a configuration and the files it includes. Rows
+# that share a description (one row for each corner) stand in the spec table in the same order.
 proc spec_rows {path} {
     set rows {}
     set text [fileutil::cat $path]
@@ -67,13 +68,16 @@ foreach heading {Row Condition Limit Result Margin "Worst at" Source} {
 }
 foreach {config table} $pairs {
     array unset known
-    array set known [spec_rows $config]
+    foreach {about row} [spec_rows $config] {lappend known($about) $row}
     foreach line [split [fileutil::cat $table] \n] {
         set cells [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
         if {[llength $cells] != 8 || [lindex $cells 0] in {Row ---}} continue
         lassign $cells about limit worst unit where least greatest status
-        if {![info exists known($about)]} {fail "no row of $config has the description '$about'"}
-        lassign $known($about) name bench
+        if {![info exists known($about)] || ![llength $known($about)]} {
+            fail "no row of $config has the description '$about'"
+        }
+        lassign [lindex $known($about) 0] name bench
+        set known($about) [lrange $known($about) 1 end]
         set result [expr {$worst eq "" ? "not measured" : "$worst $unit"}]
         set limit_text "$limit $unit"
         if {$limit eq "no limit"} {

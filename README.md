@@ -68,7 +68,7 @@ in the range (rows read_vddd_low and read_vddd_high).
 
 ## Results
 
-Every figure in the table is from the CI run of `make test` on a clean clone of 2026-12-23. Every
+Every figure in the table is from the CI run of `make test` on a clean clone of 2026-12-24. Every
 analog block is drawn in Magic and signed off extracted in a configuration of its own, and every
 whole-circuit run simulates the extracted core: each block's extracted netlist, with the wire loads
 between the blocks taken from the floorplan of the drawn cells. The chip model takes its
@@ -87,7 +87,7 @@ crossings, the ripple sweep and the model's yield run.
 | Power-good to valid | 2000 ns | 1435 ns | read, every corner |
 | Mean analog current, blank bank | 450 uA | 278.8 uA | blank, tt |
 | Powered-down analog current | 200 nA | 157.3 nA | standby, fast |
-| Powered-down logic current (reported) | none | 3183 nA | standby, fast, synthesised controller |
+| Powered-down logic current (reported) | none | 3940 nA | standby, fast, synthesised controller |
 | Latch offset sigma, untrimmed, extracted slice | 8 mV | 2.29 mV (3.36 mV at the rb level, slow) | offset, tt, 30 samples |
 | Sense window | 40 mV | 90.0 mV | window, fast |
 | Model code against transistors | 1 code | 0 | model, every corner |
@@ -98,15 +98,19 @@ crossings, the ripple sweep and the model's yield run.
 | Controller reset, no unknown output | 0 | 0 | reset, Icarus |
 | Logic bench around the chip model | 0 failures | 0 | logic, Icarus, three corners' parameters |
 | Controller in the stock OpenROAD flow: routing and antenna violations | 0 | 0 | flow |
-| Controller's worst setup and hold slack, 5% derate | 0 ns | 4.167 and 0.121 ns | flow, slow and fast |
+| Controller's worst setup and hold slack, 5% derate | 0 ns | 4.179 and 0.123 ns | flow, slow and fast |
 
 The model read 10,000 parts a corner with no bit error (`make yield`, run before the core was
 drawn, on parameters from the extracted slice and bias and the schematic blocks). What is not met
-is listed in `signoff/pending`, which `make test` prints: the CI time (32.1 minutes against an aim
+is listed in `signoff/pending`, which `make test` prints: the CI time (40.5 minutes against an aim
 of 30), the stretch row window_slip in the supply sweep of `make crossings` (19.3 mV at 1.23 V,
 fast), the run of the stretch row read_ripple_150 at slow, 60 degrees, which stops in ngspice
 with a time step too small, and the CPU of a whole read at fast, 36% less than before the drawn
-core where the review of the finished reader asked for half. None of the four gates CI. Outside CI, `make ripple-sweep` on the
+core where the review of the finished reader asked for half. None of the four gates CI. The list
+also names what is not built yet: the core drawn as one cell and Lomtrim-32, whose locked limits
+are in signoff/. In margin-high a good 15 kohm fuse can read 0 where rb lies just above its
+code's tap and the latch offsets add up to 3 sigma, so a good part can fail the screen (datasheet,
+Known limits). Outside CI, `make ripple-sweep` on the
 extracted core read every word right at twelve phases, but at 150 mV p-p and 210 degrees the
 window fell to 37.9 mV, under the 40 mV that the window row holds without ripple (datasheet,
 Ripple). `make crossings` on the extracted core met every row at nine crossings of the
