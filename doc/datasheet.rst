@@ -1377,7 +1377,7 @@ cal_fail. The cases are:
   with no output changing while it is held
 - at every corner in margin-high and in margin-low, the test pattern and its inverse, the four
   words of spread ends, the offsets of data against replicas at 3 sigma both ways, codes 0 and 2
-  (no cal_fail) and codes 3 and 4 (cal_fail, read at the mid code)
+  and codes 3 and 5 (no cal_fail) and codes 3 and 4 (cal_fail, read at the mid code)
 - at every corner in each of the three modes, a weak blown fuse halfway between the normal and
   the raised threshold and a damaged intact fuse halfway between the lowered and the normal one
 - at tt, the mode pins changed with pg high in settle, in the rb search, at the read decision and
@@ -1393,10 +1393,10 @@ cal_fail. The cases are:
      - Checks
      - Failures
      - Time
-   * - ``signoff sim signoff/lomtrim.toml logic --corner tt``, 2026-12-24, model with the
+   * - ``make -s -C model logic``, 2026-12-24, model with the
        parameter files of tests/cases
-     - 239
-     - 4,211
+     - 245
+     - 4,325
      - 0
      - 7 s wall
 

@@ -341,6 +341,15 @@ module logic_tb;
         return 0.5 * (sampled[tap] + sampled[tap + 1]);
     endfunction
 
+    // The test pattern with rb, and ri unless ri_tap is negative, halfway above the given taps.
+    task automatic read_codes(input string name, input int ri_tap, input int rb_tap,
+                              input bit expect_fail, input bit word_right);
+        set_pattern();
+        if (ri_tap >= 0) chip.core.r_fuse[RI] = fuse_at(between_taps(ri_tap));
+        chip.core.r_fuse[RB] = fuse_at(between_taps(rb_tap));
+        run_read(name, expect_fail, word_right);
+    endtask
+
     // CORNER CASES
     task automatic corner_cases(input string corner);
         load_corner(corner);
@@ -416,27 +425,17 @@ module logic_tb;
 
         // ri between taps 3 and 4 and rb between taps 4 and 5 give codes 3 and 4, one apart.
         // The read at code 3 lies under ri, which reads back 1 as well.
-        set_pattern();
-        chip.core.r_fuse[RI] = fuse_at(between_taps(3));
-        chip.core.r_fuse[RB] = fuse_at(between_taps(4));
-        run_read({corner, " codes one apart"}, 1'b1, 1'b0);
+        read_codes({corner, " codes one apart"}, 3, 4, 1'b1, 1'b0);
 
         // Codes 0 and 1: the read at code 0 lies between the replicas, so both read back
         // right, and only the code distance fails the part.
-        set_pattern();
-        chip.core.r_fuse[RB] = fuse_at(between_taps(1));
-        run_read({corner, " codes 0 and 1"}, 1'b1, 1'b0);
+        read_codes({corner, " codes 0 and 1"}, -1, 1, 1'b1, 1'b0);
 
         // Codes 0 and 2 pass, with the read at code 1.
-        set_pattern();
-        chip.core.r_fuse[RB] = fuse_at(between_taps(2));
-        run_read({corner, " codes 0 and 2"}, 1'b0, 1'b1);
+        read_codes({corner, " codes 0 and 2"}, -1, 2, 1'b0, 1'b1);
 
         // Codes 3 and 5, the closest pair that passes above code 0, read at code 4.
-        set_pattern();
-        chip.core.r_fuse[RI] = fuse_at(between_taps(3));
-        chip.core.r_fuse[RB] = fuse_at(between_taps(5));
-        run_read({corner, " codes two apart"}, 1'b0, 1'b1);
+        read_codes({corner, " codes two apart"}, 3, 5, 1'b0, 1'b1);
 
         // ri opens after the searches and the overrange decision: good codes, but ri reads
         // back 1 at the load.
@@ -490,17 +489,9 @@ module logic_tb;
             // Codes 0 and 2 read at code 2 raised and 1 lowered, which leaves rb above and ri
             // under VREF, and so do codes 3 and 5 at codes 5 and 4. Codes one apart fail the
             // part and read at the mid code.
-            set_pattern();
-            chip.core.r_fuse[RB] = fuse_at(between_taps(2));
-            run_read({name, " codes 0 and 2"}, 1'b0, 1'b0);
-            set_pattern();
-            chip.core.r_fuse[RI] = fuse_at(between_taps(3));
-            chip.core.r_fuse[RB] = fuse_at(between_taps(5));
-            run_read({name, " codes two apart"}, 1'b0, 1'b0);
-            set_pattern();
-            chip.core.r_fuse[RI] = fuse_at(between_taps(3));
-            chip.core.r_fuse[RB] = fuse_at(between_taps(4));
-            run_read({name, " codes one apart"}, 1'b1, 1'b0);
+            read_codes({name, " codes 0 and 2"}, -1, 2, 1'b0, 1'b0);
+            read_codes({name, " codes two apart"}, 3, 5, 1'b0, 1'b0);
+            read_codes({name, " codes one apart"}, 3, 4, 1'b1, 1'b0);
         end
 
         set_pattern();
