@@ -350,21 +350,24 @@ module logic_tb;
         run_read(name, expect_fail, word_right);
     endtask
 
+    // The test pattern, its inverse and the four words of spread ends, each read right.
+    task automatic pattern_reads(input string name);
+        set_pattern();
+        run_read({name, " test pattern"}, 1'b0, 1'b1);
+        set_inverse();
+        run_read({name, " inverse pattern"}, 1'b0, 1'b1);
+        for (int n = 0; n < 4; n++) begin
+            set_spread(n);
+            run_read($sformatf("%s spread ends, word %0d", name, n), 1'b0, 1'b1);
+        end
+    endtask
+
     // CORNER CASES
     task automatic corner_cases(input string corner);
         load_corner(corner);
 
-        // PATTERNS
-        set_pattern();
-        run_read({corner, " test pattern"}, 1'b0, 1'b1);
-        set_inverse();
-        run_read({corner, " inverse pattern"}, 1'b0, 1'b1);
-
-        // SPREAD ENDS
-        for (int n = 0; n < 4; n++) begin
-            set_spread(n);
-            run_read($sformatf("%s spread ends, word %0d", corner, n), 1'b0, 1'b1);
-        end
+        // PATTERNS AND SPREAD ENDS
+        pattern_reads(corner);
         set_uniform(1'b0, 1.5);
         run_read({corner, " all intact at 1.5"}, 1'b0, 1'b1);
         set_uniform(1'b1, 0.75);
@@ -472,14 +475,7 @@ module logic_tb;
         for (int m = RAISED; m <= LOWERED; m++) begin
             mode = m;
             name = {corner, " ", mode_names[m]};
-            set_pattern();
-            run_read({name, " test pattern"}, 1'b0, 1'b1);
-            set_inverse();
-            run_read({name, " inverse pattern"}, 1'b0, 1'b1);
-            for (int n = 0; n < 4; n++) begin
-                set_spread(n);
-                run_read($sformatf("%s spread ends, word %0d", name, n), 1'b0, 1'b1);
-            end
+            pattern_reads(name);
             set_pattern();
             set_offsets(3.0, -3.0);
             run_read({name, " offsets data +3, replicas -3 sigma"}, 1'b0, 1'b1);
