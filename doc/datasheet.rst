@@ -1505,7 +1505,8 @@ used. The 150 mV opposite-phase ripple row, a stretch row of the project's, left
 The margin modes added nine whole reads (the margin bench, 1,045 s summed and 125 s at the
 longest in the CI run on a clean clone of 2026-12-24) and two more calibrations on transistors
 to each run of the model bench (1,146 s summed over its three corners against 826 s), and that CI
-run took 40.5 minutes. The table below is from the run before them.
+run took 40.5 minutes. A second CI run on a clean clone of the same design, after only the logic
+bench's cases were regrouped, took 47.2 minutes. The table below is from the run before them.
 
 CPU of each bench in the CI run of ``make test`` on a clean clone of 2026-12-23, which took 32.1
 minutes on eight cores. ``signoff run`` runs eight decks at once, each one ngspice process on one

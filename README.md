@@ -102,8 +102,8 @@ crossings, the ripple sweep and the model's yield run.
 
 The model read 10,000 parts a corner with no bit error (`make yield`, run before the core was
 drawn, on parameters from the extracted slice and bias and the schematic blocks). What is not met
-is listed in `signoff/pending`, which `make test` prints: the CI time (40.5 minutes against an aim
-of 30), the stretch row window_slip in the supply sweep of `make crossings` (19.3 mV at 1.23 V,
+is listed in `signoff/pending`, which `make test` prints: the CI time (40.5 and 47.2 minutes in two
+runs against an aim of 30), the stretch row window_slip in the supply sweep of `make crossings` (19.3 mV at 1.23 V,
 fast), the run of the stretch row read_ripple_150 at slow, 60 degrees, which stops in ngspice
 with a time step too small, and the CPU of a whole read at fast, 36% less than before the drawn
 core where the review of the finished reader asked for half. None of the four gates CI. The list
